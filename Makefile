@@ -1,0 +1,45 @@
+# rhowatt: builds the cell netlists from the xschem schematics, runs the benches and the checks.
+#   make              netlists every leaf cell into build/spice (xschem; works with an empty HOME)
+#   make grid         runs the channel at the typical corner and prints its grid figures
+#   make blocks       runs every block bench (benches/blocks) at the three corners, outside signoff
+#   make test         the tests of the project's own scripts (pytest)
+#   make check        the test command of CI: test, then `signoff run` on each configuration in signoff/,
+#                     then prints signoff/pending
+CELLS := rw_gm rw_i0gen rw_core rw_mirror rw_tia
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS := typ slow_cold fast_hot
+BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+PYTHON ?= python3
+
+.PHONY: all netlists grid blocks test signoff check clean
+all: netlists
+netlists: $(NETLISTS)
+
+build/spice/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
+	@mkdir -p build/spice
+	scripts/netlist_cell.sh $* $@
+
+grid: netlists
+	signoff sim signoff/rhowatt.toml grid --corner typ
+
+blocks: netlists
+	@set -e; for d in $(BLOCK_DECKS); do for c in $(CORNERS); do \
+	  echo "== $$d at $$c"; scripts/run_block.sh $$d $$c; done; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole, even when an earlier one fails; the target fails if any did.
+signoff: netlists
+	@rc=0; for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+check: netlists
+	@rc=0; $(MAKE) --no-print-directory test || rc=1; \
+	$(MAKE) --no-print-directory signoff || rc=1; \
+	echo "== signoff/pending (every figure not yet met, every part not yet built)"; cat signoff/pending; \
+	exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+* ac: small-signal bandwidth. From the current-sense input x with the voltage sense y held at +80% and at
+* -80% of full scale (+-160 mV), and from y with x at +-80 mV. Each -3 dB point is taken against the
+* same sweep's 100 Hz gain; bw_i_khz and bw_v_khz are the lower of each pair. Locked rows bandwidth_*.
+.include frame.sp
+Vsup vdd 0 {vdd}
+Vpd pd 0 0
+Vx xin 0 dc 0 ac 0
+Vy yin 0 dc 0 ac 0
+.control
+set num_threads=1
+alter Vx ac = 1
+alter Vy dc = 0.16
+ac dec 40 100 100meg
+let g = vdb(out)
+let thr = g[0] - 3
+meas ac bw_ip when vdb(out)=$&thr fall=1
+alter Vy dc = -0.16
+ac dec 40 100 100meg
+let g = vdb(out)
+let thr = g[0] - 3
+meas ac bw_in when vdb(out)=$&thr fall=1
+alter Vx ac = 0
+alter Vy ac = 1
+alter Vy dc = 0
+alter Vx dc = 0.08
+ac dec 40 100 100meg
+let g = vdb(out)
+let thr = g[0] - 3
+meas ac bw_vp when vdb(out)=$&thr fall=1
+alter Vx dc = -0.08
+ac dec 40 100 100meg
+let g = vdb(out)
+let thr = g[0] - 3
+meas ac bw_vn when vdb(out)=$&thr fall=1
+let bwi = 1e-3*min(ac1.bw_ip, ac2.bw_in)
+let bwv = 1e-3*min(ac3.bw_vp, ac4.bw_vn)
+let g_i = 10^(ac1.g[0]/20)
+let g_v = 10^(ac3.g[0]/20)
+echo "bw_ip_khz = $&ac1.bw_ip"
+echo "bw_i_khz = $&bwi"
+echo "bw_v_khz = $&bwv"
+echo "gain_i_lf = $&g_i"
+echo "gain_v_lf = $&g_v"
+.endc
+.end

@@ -1,0 +1,120 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -520 0 0 {name=p3 lab=i1}
+C {iopin.sym} -400 -480 0 0 {name=p4 lab=i2}
+C {iopin.sym} -400 -440 0 0 {name=p5 lab=i3}
+C {iopin.sym} -400 -400 0 0 {name=p6 lab=i5}
+C {iopin.sym} -400 -360 0 0 {name=p7 lab=o4}
+C {iopin.sym} -400 -320 0 0 {name=p8 lab=o6}
+C {iopin.sym} -400 -280 0 0 {name=p9 lab=vbp}
+C {iopin.sym} -400 -240 0 0 {name=p10 lab=vbpc}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=vbn}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=vbnc}
+T {rw_core: two overlapping PMOS translinear loops (thesis numbering).} -400 -680 0 0 0.3 0.3 {}
+T {Ports i1, i2, i5: drains of the shift devices MS1, MS2, MS5 under the diodes M1, M2, M5 (gates g1, g2, g5); i3 = d3, the drain of MC3.} -400 -650 0 0 0.2 0.2 {}
+T {Loop A: VSG1 + VSG2 = VSG3 + VSG4, I4 = I1*I2/I3.  Loop B: VSG1 + VSG5 = VSG3 + VSG6, I6 = I1*I5/I3.} -400 -630 0 0 0.2 0.2 {}
+T {vbpc, vbn, vbnc: not used in this cell; kept for the bias bus (contract ports).} -400 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=ML l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -470 0 0 {name=l13 lab=s1}
+C {lab_pin.sym} 280 -500 0 0 {name=l14 lab=s1}
+C {lab_pin.sym} 320 -530 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 320 -500 0 0 {name=l16 lab=vdd}
+T {ML 40u/1u: level shift, VSGL + VSG1 <= 1.7 V at slow_cold; vdd - s3 leaves PS its VSD (headroom budget)} 360 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -340 0 0 {name=M1[19:0] l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -310 0 0 {name=l17 lab=g1}
+C {lab_pin.sym} 280 -340 0 0 {name=l18 lab=g1}
+C {lab_pin.sym} 320 -370 0 0 {name=l19 lab=s1}
+C {lab_pin.sym} 320 -340 0 0 {name=l20 lab=s1}
+T {M1 diode, I1 = I0 - i1. W/L 20x30u/0.5u: 20 units (dL per unit); IC0 <= 0.005 at fast_hot (R2); L for poles (R3)} 360 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -220 0 0 {name=MS1 l=0.5u w=150u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -190 0 0 {name=l21 lab=i1}
+C {lab_pin.sym} 280 -220 0 0 {name=l22 lab=i1}
+C {lab_pin.sym} 320 -250 0 0 {name=l23 lab=g1}
+C {lab_pin.sym} 320 -220 0 0 {name=l24 lab=g1}
+T {MS1: shift 150u/0.5u, own well; alike the three cascodes: gate of the partner cascode = diode gate - VSGs(Ij), so each cascoded device copies its partner diode VSD} 360 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -80 0 0 {name=M4[19:0] l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -50 0 0 {name=l25 lab=c4}
+C {lab_pin.sym} 280 -80 0 0 {name=l26 lab=g2}
+C {lab_pin.sym} 320 -110 0 0 {name=l27 lab=s1}
+C {lab_pin.sym} 320 -80 0 0 {name=l28 lab=s1}
+T {M4 out, I4 = I1*I2/I3} 360 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 40 0 0 {name=MC4 l=0.5u w=150u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 70 0 0 {name=l29 lab=o4}
+C {lab_pin.sym} 280 40 0 0 {name=l30 lab=i2}
+C {lab_pin.sym} 320 10 0 0 {name=l31 lab=c4}
+C {lab_pin.sym} 320 40 0 0 {name=l32 lab=c4}
+T {MC4: VSD4 = VSD2 since I4/I2 = I1/I3} 360 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 180 0 0 {name=M6[19:0] l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 210 0 0 {name=l33 lab=c6}
+C {lab_pin.sym} 280 180 0 0 {name=l34 lab=g5}
+C {lab_pin.sym} 320 150 0 0 {name=l35 lab=s1}
+C {lab_pin.sym} 320 180 0 0 {name=l36 lab=s1}
+T {M6 out, I6 = I1*I5/I3} 360 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MC6 l=0.5u w=150u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 330 0 0 {name=l37 lab=o6}
+C {lab_pin.sym} 280 300 0 0 {name=l38 lab=i5}
+C {lab_pin.sym} 320 270 0 0 {name=l39 lab=c6}
+C {lab_pin.sym} 320 300 0 0 {name=l40 lab=c6}
+T {MC6: VSD6 = VSD5} 360 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -340 0 0 {name=M3[19:0] l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -310 0 0 {name=l41 lab=c3}
+C {lab_pin.sym} 1180 -340 0 0 {name=l42 lab=g1}
+C {lab_pin.sym} 1220 -370 0 0 {name=l43 lab=s3}
+C {lab_pin.sym} 1220 -340 0 0 {name=l44 lab=s3}
+T {M3, I3 = I0 (sink at d3 = port i3)} 1260 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -220 0 0 {name=MC3 l=0.5u w=150u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -190 0 0 {name=l45 lab=i3}
+C {lab_pin.sym} 1180 -220 0 0 {name=l46 lab=i1}
+C {lab_pin.sym} 1220 -250 0 0 {name=l47 lab=c3}
+C {lab_pin.sym} 1220 -220 0 0 {name=l48 lab=c3}
+T {MC3: VSD3 = VSD1 (gate on port i1)} 1260 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -80 0 0 {name=M2[19:0] l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -50 0 0 {name=l49 lab=g2}
+C {lab_pin.sym} 1180 -80 0 0 {name=l50 lab=g2}
+C {lab_pin.sym} 1220 -110 0 0 {name=l51 lab=s3}
+C {lab_pin.sym} 1220 -80 0 0 {name=l52 lab=s3}
+T {M2 diode, I2 = I0 + i2} 1260 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 40 0 0 {name=MS2 l=0.5u w=150u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l53 lab=i2}
+C {lab_pin.sym} 1180 40 0 0 {name=l54 lab=i2}
+C {lab_pin.sym} 1220 10 0 0 {name=l55 lab=g2}
+C {lab_pin.sym} 1220 40 0 0 {name=l56 lab=g2}
+T {MS2} 1260 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 180 0 0 {name=M5[19:0] l=0.5u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 210 0 0 {name=l57 lab=g5}
+C {lab_pin.sym} 1180 180 0 0 {name=l58 lab=g5}
+C {lab_pin.sym} 1220 150 0 0 {name=l59 lab=s3}
+C {lab_pin.sym} 1220 180 0 0 {name=l60 lab=s3}
+T {M5 diode, I5 = I0} 1260 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MS5 l=0.5u w=150u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 0 {name=l61 lab=i5}
+C {lab_pin.sym} 1180 300 0 0 {name=l62 lab=i5}
+C {lab_pin.sym} 1220 270 0 0 {name=l63 lab=g5}
+C {lab_pin.sym} 1220 300 0 0 {name=l64 lab=g5}
+T {MS5} 1260 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 460 0 0 {name=PS[4:0] l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 490 0 0 {name=l65 lab=s3}
+C {lab_pin.sym} 280 460 0 0 {name=l66 lab=vbp}
+C {lab_pin.sym} 320 430 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 320 460 0 0 {name=l68 lab=vdd}
+T {PS: 5 vbp units feed s3 (5 I0 = I3 + I2 + I5 + shunt >= 1.36 I0)} 360 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 620 0 0 {name=MN l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 590 0 0 {name=l69 lab=s3}
+C {lab_pin.sym} 280 620 0 0 {name=l70 lab=s3g}
+C {lab_pin.sym} 320 650 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 320 620 0 0 {name=l72 lab=vss}
+C {vsource.sym} 160 620 0 0 {name=Vlb value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 160 590 0 0 {name=l200 lab=i3}
+C {lab_pin.sym} 160 650 0 0 {name=l201 lab=s3g}
+T {Vlb: loop-break point of the s3 loop for the loops bench (0 V; + on d3, the driving node)} -160 680 0 0 0.2 0.2 {}
+T {MN 1u/3u: FVF shunt holds M3 at I3; VGS >= 0.8 V at its least current, fast_hot (R6)} 360 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 760 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 730 0 0 {name=l73 lab=i3}
+C {lab_pin.sym} 300 790 0 0 {name=l74 lab=vss}
+T {CC 25ux25u MIM on d3: dominant pole of the s3 loop (PM >= 60 deg at every corner)} 340 750 0 0 0.2 0.2 {}

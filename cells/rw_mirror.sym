@@ -1,0 +1,24 @@
+v {xschem version=3.4.8RC file_version=1.3}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 80 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=vss dir=inout}
+L 4 -80 0 -60 0 {}
+T {vss} -55 -6 0 0 0.2 0.2 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=in dir=in}
+L 4 -80 20 -60 20 {}
+T {in} -55 14 0 0 0.2 0.2 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=out dir=out}
+L 4 -80 40 -60 40 {}
+T {out} -55 34 0 0 0.2 0.2 {}
+B 5 -62.5 57.5 -57.5 62.5 {name=vbnc dir=in}
+L 4 -80 60 -60 60 {}
+T {vbnc} -55 54 0 0 0.2 0.2 {}
+T {@symname} -50 85 0 0 0.25 0.25 {}
+T {@name} -50 -40 0 0 0.25 0.25 {}

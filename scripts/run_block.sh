@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# Runs one block deck (benches/blocks/*.sp) at one corner, outside signoff, in its own run folder.
+# A block deck is in the form signoff runs (no models, temperature or cells of its own); this script
+# runs a copy of it with "header.inc" included after the title line: the kit's corner sections, the
+# corner's temperature and supply (.param vdd), and the netlists build/spice/CELL.spice of the cells
+# that the deck names on a comment line "* cells: CELL CELL ...". Prints the deck's output; the exit status
+# is non-zero when ngspice fails or prints an error.
+# Usage: scripts/run_block.sh DECK CORNER [RUNDIR]     CORNER: typ | slow_cold | fast_hot
+set -euo pipefail
+deck=$(readlink -f "$1"); corner=$2
+root=$(cd "$(dirname "$0")/.." && pwd)
+run=${3:-$root/build/blocks/$(basename "$deck" .sp)_$corner}
+case $corner in
+  typ)       mos=mos_tt; res=res_typ; cap=cap_typ; temp=27; vdd=3.3 ;;
+  slow_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; temp=0;  vdd=3.0 ;;
+  fast_hot)  mos=mos_ff; res=res_bcs; cap=cap_bcs; temp=85; vdd=3.6 ;;
+  *) echo "run_block: unknown corner $corner" >&2; exit 2 ;;
+esac
+mkdir -p "$run"
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+{
+  echo "* header for $corner, written by scripts/run_block.sh"
+  echo ".lib $models/cornerMOShv.lib $mos"
+  echo ".lib $models/cornerRES.lib $res"
+  echo ".lib $models/cornerCAP.lib $cap"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
+  for c in $(sed -n 's/^\* *cells: *//p' "$deck"); do
+    [ -f "$root/build/spice/$c.spice" ] || { echo "run_block: build/spice/$c.spice missing" >&2; exit 1; }
+    echo ".include $root/build/spice/$c.spice"
+  done
+} > "$run/header.inc"
+cat > "$run/.spiceinit" <<INIT
+set num_threads=1
+set ngbehavior=hsa
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
+INIT
+cd "$run"
+set +e
+{ head -n 1 "$deck"; echo ".include header.inc"; tail -n +2 "$deck" | grep -v '^\.include header\.inc'; } > run.sp
+ngspice -b run.sp > run.log 2>&1
+rc=$?
+set -e
+cat run.log
+if [ $rc -ne 0 ] || grep -qiE '^\s*error|fatal|simulation\(s\) aborted|singular matrix|timestep too small' run.log; then
+  echo "run_block: ngspice failed on $(basename "$deck") at $corner (see $run/run.log)" >&2; exit 1
+fi

@@ -1,0 +1,48 @@
+# rhowatt: block interfaces
+
+The contract between the leaf cells, fixed before any of them was sized. Names and equations follow the
+plan of record (rhowatt architecture, Function and scaling; Block diagram). Every device is sg13_hv
+(3.3 V); every resistor is rhigh; every MOS has its bulk on its own source (VSB = 0), NMOS bulks on vss.
+
+## Supply, corners and currents
+- vdd 3.0 to 3.6 V, vss = 0. Corners: typ (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, rhigh wcs),
+  fast_hot (ff, 3.6 V, 85 C, rhigh bcs).
+- I0 = vref/R0 = 0.6 V / 600 k = 1 uA at typ; it follows rhigh: about 0.75 uA (slow_cold) to 1.53 uA
+  (fast_hot). Signal currents: i1 = x/R1 (R1 = 125 k), i2 = y/R2 (R2 = 250 k), each up to 0.8 I0 at full
+  scale.
+
+## Bias lines (made by rw_i0gen, used by every block)
+| line | what it drives | unit device that carries I0 at this line |
+|---|---|---|
+| vbp | PMOS current-source gates | sg13_hv_pmos w=2u l=4u, source and bulk on vdd |
+| vbpc | PMOS cascode gates | sg13_hv_pmos w=2u l=1u, in series below the vbp unit |
+| vbn | NMOS current-sink gates | sg13_hv_nmos w=1u l=4u, source on vss |
+| vbnc | NMOS cascode gates | sg13_hv_nmos w=1u l=1u, in series above the vbn unit |
+
+- A current k*I0 is k separate unit instances (an xschem instance array, M[k-1:0]), never m=k: the kit
+  draws mismatch per instance.
+- vbnc puts a unit sink's lower drain at 0.3 to 0.4 V; every NMOS cascode in the channel that copies a
+  current (GM shunt and its copies, the I0 sinks) shares that level (review R5).
+- vbpc leaves a unit source's upper drain at least 0.15 V out of triode.
+- Power-down: pd high (3.3 V CMOS level) is off. rw_i0gen makes pdb (its inverse, a buffered CMOS level),
+  pulls vbp and vbpc to vdd and vbn and vbnc to vss, and so turns off every block that hangs on them.
+  Start-up is armed only by pdb and is off once I0 flows (review R7).
+
+## Cells and ports (port order is the symbol's, cells/CELL.sym)
+| cell | ports | currents at the ports |
+|---|---|---|
+| rw_i0gen | vdd vss vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc | i3, i5: cascoded NMOS sinks of I0 (compliance down to 0.6 V); i0p: cascoded PMOS source of I0 into N at 0.6 V; pdb an output |
+| rw_gm (param lr) | vdd vss inp inn op on on2 vbp vbpc vbn vbnc | op sinks I0 - i (copy of the inp-side shunt), on and on2 sink I0 + i (copies of the inn-side shunt), i = (inp - inn)/R, R = rhigh of length lr; outputs are cascoded, compliance down to 0.5 V |
+| rw_core | vdd vss i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc | i1, i2, i3, i5: nodes that the sinks I1, I2, I3, I5 pull from (g1, g2, d3, g5); o4 sources I4 = I1*I2/I3 into N (0.6 V); o6 sources I6 = I1*I5/I3 into the mirror's input |
+| rw_mirror | vss in out vbnc | in takes I6 (0.15 to 3 uA); out sinks the same current from N at 0.6 V |
+| rw_tia | vdd vss n ref out vbp vbpc vbn vbnc pd pdb | n: summing node (inverting input); ref: vref pin (non-inverting input); Rf = 470 k from n to out with Cf; out into 2 pF; pulled to vss in pd |
+
+## Top level (rhowatt.spice)
+    xi0  vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc               rw_i0gen   (i0p -> N)
+    xgmi vdd vss isp isn i1 nc_gmi_on nc_gmi_on2 vbp vbpc vbn vbnc   rw_gm  lr=(R1)
+    xgmv vdd vss vsp vsn nc_gmv_op i2 n vbp vbpc vbn vbnc            rw_gm  lr=(R2)   (on2 = I2' sinks from N)
+    xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc                 rw_core          (o4 -> N)
+    xmir vss o6 n vbnc                                               rw_mirror
+    xtia vdd vss n vref out vbp vbpc vbn vbnc pd pdb                 rw_tia
+The unused GM outputs are tied to vdd so that both sides of each GM load their X nodes alike.
+N collects Iout = I4 + I0' - I6 - I2' = -i1*i2/I0 and out = vref - Rf*Iout = vref + K*x*y.
