@@ -7,11 +7,11 @@
 * I0 generator: I0 = vref/R0; I3, I5 sinks into the core; I0' sourced into N; bias lines; pd buffer.
 xi0 vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc rw_i0gen
 * GM_I, R1 = 125 k: I1 = I0 - i1 is the copy of the isp-side shunt (review R1); other outputs to vdd.
-xgmi vdd vss isp isn i1 vdd vdd vbp vbpc vbn vbnc rw_gm lr=LR1
+xgmi vdd vss isp isn i1 vdd vdd vbp vbpc vbn vbnc rw_gm lr=84.45u
 * GM_V, R2 = 250 k: I2 = I0 + i2 and I2' = I0 + i2 both copy the vsn-side shunt (review R1); I2' sinks from N.
-xgmv vdd vss vsp vsn vdd i2 n vbp vbpc vbn vbnc rw_gm lr=LR2
+xgmv vdd vss vsp vsn vdd i2 n vbp vbpc vbn vbnc rw_gm lr=169.0u
 * Translinear core: I4 = I1*I2/I3 into N, I6 = I1*I5/I3 into the mirror.
-xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc rw_core
+xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc pd pdb rw_core
 * Mirror: sinks I6 from N.
 xmir vss o6 n vbnc rw_mirror
 * Transimpedance output stage: Rf = 470 k from N to out, (+) input on vref; out pulled to vss in pd.

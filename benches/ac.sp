@@ -36,7 +36,14 @@ let bwi = 1e-3*min(ac1.bw_ip, ac2.bw_in)
 let bwv = 1e-3*min(ac3.bw_vp, ac4.bw_vn)
 let g_i = 10^(ac1.g[0]/20)
 let g_v = 10^(ac3.g[0]/20)
-echo "bw_ip_khz = $&ac1.bw_ip"
+let k1 = 1e-3*ac1.bw_ip
+let k2 = 1e-3*ac2.bw_in
+let k3 = 1e-3*ac3.bw_vp
+let k4 = 1e-3*ac4.bw_vn
+echo "bw_ip_khz = $&k1"
+echo "bw_in_khz = $&k2"
+echo "bw_vp_khz = $&k3"
+echo "bw_vn_khz = $&k4"
 echo "bw_i_khz = $&bwi"
 echo "bw_v_khz = $&bwv"
 echo "gain_i_lf = $&g_i"

@@ -21,10 +21,10 @@ let v0 = v(out) - v(vref)
 tran 10n 15u
 let d = abs(v(out) - v(vref) - op2.v0)
 meas tran e2 max d from=5u to=15u
-let e = 100*tran1.e1/0.3008
+let rerr = 100*tran1.e1/0.3008
 if tran2.e2 > tran1.e1
-  let e = 100*tran2.e2/0.3008
+  let rerr = 100*tran2.e2/0.3008
 end
-echo "err_pct = $&e"
+echo "err_pct = $&rerr"
 .endc
 .end

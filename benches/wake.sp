@@ -6,6 +6,8 @@
 * start to out within 1% FS of the final value, for good); at 200 us pd goes high; 280-300 us gives the
 * powered-down supply current and output (pd_idd_ua, pd_out_mv); at 300 us pd is released (pd_us is the
 * time from the release to out within 1% FS of the final value, for good).
+* startup_residual_pct: the current left in the I0 generator's start-up path (its two pull-down devices
+* Ms1, Ms2 on vbp and vbpc) over 590-600 us, after the pd release, in % of I0 (the current in R0) [R7].
 * A band never reached, or left again before the end, prints 1e6 us. Locked rows startup_pd, startup_supply.
 .include frame.sp
 Vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -25,6 +27,8 @@ echo "final_out_v = $&vfin"
 echo "final_err_pct = $&ferr"
 * uic: the transient starts from every node at 0 V with the supply at 0 (its t=0 value); an operating
 * point would start it from the live state at full supply and hide a channel that cannot start.
+save v(out) v(vref) vsup#branch v.xdut.xi0.vi0#branch
+save @n.xdut.xi0.xms1.nsg13_hv_nmos[ids] @n.xdut.xi0.xms2.nsg13_hv_nmos[ids]
 tran 0.1u 600u uic
 let tol = 0.01*0.3008
 let dev = abs(v(out) - op1.vfin)
@@ -43,6 +47,11 @@ let pd_us = 1e6*(pd_last - 300u)
 if dev_end > tol
   let pd_us = 1e6
 end
+let isu = abs(@n.xdut.xi0.xms1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xi0.xms2.nsg13_hv_nmos[ids])
+meas tran isu_end avg isu from=590u to=600u
+meas tran i0_end avg i(v.xdut.xi0.vi0) from=590u to=600u
+let su_res = 100*isu_end/i0_end
+echo "startup_residual_pct = $&su_res"
 let pd_idd = -1e6*pd_isup
 let pd_outmv = 1e3*pd_out
 echo "vdd_us = $&vdd_us"

@@ -16,6 +16,8 @@ C {iopin.sym} -400 -280 0 0 {name=p9 lab=vbp}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vbpc}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vbn}
 C {iopin.sym} -400 -160 0 0 {name=p12 lab=vbnc}
+C {ipin.sym} -400 -120 0 0 {name=p13 lab=pd}
+C {ipin.sym} -400 -80 0 0 {name=p14 lab=pdb}
 T {rw_core: two overlapping PMOS translinear loops (thesis numbering).} -400 -680 0 0 0.3 0.3 {}
 T {Ports i1, i2, i5: drains of the shift devices MS1, MS2, MS5 under the diodes M1, M2, M5 (gates g1, g2, g5); i3 = d3, the drain of MC3.} -400 -650 0 0 0.2 0.2 {}
 T {Loop A: VSG1 + VSG2 = VSG3 + VSG4, I4 = I1*I2/I3.  Loop B: VSG1 + VSG5 = VSG3 + VSG6, I6 = I1*I5/I3.} -400 -630 0 0 0.2 0.2 {}
@@ -104,7 +106,7 @@ C {lab_pin.sym} 280 460 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 320 430 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 320 460 0 0 {name=l68 lab=vdd}
 T {PS: 5 vbp units feed s3 (5 I0 = I3 + I2 + I5 + shunt >= 1.36 I0)} 360 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 620 0 0 {name=MN l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 620 0 0 {name=MN l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 590 0 0 {name=l69 lab=s3}
 C {lab_pin.sym} 280 620 0 0 {name=l70 lab=s3g}
 C {lab_pin.sym} 320 650 0 0 {name=l71 lab=vss}
@@ -113,8 +115,34 @@ C {vsource.sym} 160 620 0 0 {name=Vlb value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 160 590 0 0 {name=l200 lab=i3}
 C {lab_pin.sym} 160 650 0 0 {name=l201 lab=s3g}
 T {Vlb: loop-break point of the s3 loop for the loops bench (0 V; + on d3, the driving node)} -160 680 0 0 0.2 0.2 {}
-T {MN 1u/3u: FVF shunt holds M3 at I3; VGS >= 0.8 V at its least current, fast_hot (R6)} 360 610 0 0 0.2 0.2 {}
+T {MN 1u/6u: FVF shunt holds M3 at I3; long so VGS >= 0.8 V at its least current at fast_hot (R6) and its gm, the s3 loop's gain, stays low} 360 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 760 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 730 0 0 {name=l73 lab=i3}
-C {lab_pin.sym} 300 790 0 0 {name=l74 lab=vss}
-T {CC 25ux25u MIM on d3: dominant pole of the s3 loop (PM >= 60 deg at every corner)} 340 750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 790 0 0 {name=l74 lab=cz}
+T {CC 25ux25u MIM on d3: dominant pole of the s3 loop} 340 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 880 0 0 {name=RZ w=1e-6 l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 850 0 0 {name=l202 lab=cz}
+C {lab_pin.sym} 300 910 0 0 {name=l203 lab=vss}
+T {RZ rhigh 1u/100u (about 150 k): zero of the s3 loop near 1 MHz; the loop has two integrators (d3 and s3, whose DC load is only gds: M2, M5 are diodes on current sinks) until g2 and g5 respond, so without it PM is 44 deg; with it 82-91 deg over the corners (benches/blocks/rw_core.sp)} 340 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1050 0 0 {name=MQ1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1020 0 0 {name=lq0s lab=vdd}
+C {lab_pin.sym} 280 1050 0 0 {name=lq0g lab=pdb}
+C {lab_pin.sym} 320 1080 0 0 {name=lq0d lab=g1}
+C {lab_pin.sym} 320 1050 0 0 {name=lq0b lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1050 0 0 {name=MQ2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1020 0 0 {name=lq1s lab=vdd}
+C {lab_pin.sym} 580 1050 0 0 {name=lq1g lab=pdb}
+C {lab_pin.sym} 620 1080 0 0 {name=lq1d lab=g2}
+C {lab_pin.sym} 620 1050 0 0 {name=lq1b lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1050 0 0 {name=MQ5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1020 0 0 {name=lq2s lab=vdd}
+C {lab_pin.sym} 880 1050 0 0 {name=lq2g lab=pdb}
+C {lab_pin.sym} 920 1080 0 0 {name=lq2d lab=g5}
+C {lab_pin.sym} 920 1050 0 0 {name=lq2b lab=vdd}
+T {MQ1, MQ2, MQ5 0.5u/0.5u: power-down clamps, on when pdb is low; they pull the loop gates g1, g2, g5 to vdd so that no loop device (and through them ML) conducts in pd. Least size: off in use, their overlap adds under 1 fF to nodes of about 1 pF} 300 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1050 0 0 {name=MQ3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1020 0 0 {name=lq3d lab=i3}
+C {lab_pin.sym} 1180 1050 0 0 {name=lq3g lab=pd}
+C {lab_pin.sym} 1220 1080 0 0 {name=lq3s lab=vss}
+C {lab_pin.sym} 1220 1050 0 0 {name=lq3b lab=vss}
+T {MQ3 0.5u/0.5u: power-down clamp of d3 to vss (on when pd is high), so that the shunt MN is off: CC would otherwise hold d3 up and MN draw about 2 uA from s3 through the forward-biased well of M2 (wake bench, first try)} 1200 1110 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 240 {}
+B 4 -60 -20 60 280 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -44,5 +44,11 @@ T {vbn} -55 194 0 0 0.2 0.2 {}
 B 5 -62.5 217.5 -57.5 222.5 {name=vbnc dir=inout}
 L 4 -80 220 -60 220 {}
 T {vbnc} -55 214 0 0 0.2 0.2 {}
-T {@symname} -50 245 0 0 0.25 0.25 {}
+B 5 -62.5 237.5 -57.5 242.5 {name=pd dir=in}
+L 4 -80 240 -60 240 {}
+T {pd} -55 234 0 0 0.2 0.2 {}
+B 5 -62.5 257.5 -57.5 262.5 {name=pdb dir=in}
+L 4 -80 260 -60 260 {}
+T {pdb} -55 254 0 0 0.2 0.2 {}
+T {@symname} -50 285 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}

@@ -32,7 +32,7 @@ Ibnc vdd vbnc {i0}
 Xbnc vbnc vbnc ncs 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
 
 * the core
-xcore vddc 0 i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc rw_core
+xcore vddc 0 i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc 0 vddc rw_core
 
 * inputs: ideal sinks I1 and I2 (swept by the grid)
 Ii1 i1 0 DC {i0} AC 0
@@ -47,9 +47,8 @@ Is5 s5n 0 {i0}
 * outputs held: o4 at N (0.6 V), o6 at the mirror's input (1.0 V); i(Vo4) = I4, i(Vo6) = I6
 Vo4 o4 0 0.6
 Vo6 o6 0 1.0
-* AC probes (zero at DC): current injected into d3, into s3 (hierarchical node) and into g5
+* AC probes (zero at DC): current injected into d3 and into g5
 Iinj3 0 i3 DC 0 AC 0
-Iinjs 0 xcore.s3 DC 0 AC 0
 Iinj5 0 i5 DC 0 AC 0
 
 * a lone copy of the I3 sink, its drain swept, for the sink's need (d3_headroom_v)
@@ -95,14 +94,14 @@ let uv = u*v
 let k = mean(iout*uv)/mean(uv*uv)
 let a = mean(iout*u)/mean(u*u)
 let b = mean(iout*v)/mean(v*v)
-let c = mean(iout)
-let res = iout - (k*uv + a*u + b*v + c)
+let c0 = mean(iout)
+let res = iout - (k*uv + a*u + b*v + c0)
 let fs = 0.64*i0v
 let nl = 100*maximum(abs(res))/fs
 let kn = k*i0v
 let an = 100*a*0.64*i0v/fs
 let bn = 100*b*0.64*i0v/fs
-let cn = 100*c/fs
+let cn = 100*c0/fs
 * worst point
 let rabs = abs(res)
 let rmax = maximum(rabs)
@@ -233,22 +232,23 @@ if fg5 < 0
   let nerr = nerr + 1
 end
 alter @Iinj5[acmag] = 0
-* runs D and E: the s3 loop seen as the two-node system (d3, s3). Current injected into d3, then into s3,
-* gives the impedance matrix Z; the loop's return ratio is T = -y12*y21/(y11*y22) = -z12*z21/(z11*z22).
-alter @Iinj3[acmag] = 1
-ac dec 40 100 1e9
-let z11 = v(i3)
-let z21 = v(xcore.s3)
+* runs D and E: the s3 loop by Tian's method at its break source xcore.vlb (+ on d3, port i3): run D with
+* ac 1 on the source (voltage injection), run E with 1 A ac into d3 (current injection);
+* T = -1/(1 - 1/(2*(I_D*V_E - V_D*I_E) + V_D + I_E)), V the voltage of d3 and I the source's current.
+* (A first version read the loop from the two-node impedance matrix of d3 and s3; it read 104 deg at typ
+* where Tian's method reads 49 deg and a 20 nA step into d3 overshoots by 22-33%: see docs/blocks/rw_core.md.)
+alter @v.xcore.vlb[acmag] = 1
+ac dec 40 1 1e9
 set pd = $curplot
+let vr = v(i3)
+let ir = i(v.xcore.vlb)
+alter @v.xcore.vlb[acmag] = 0
+alter @Iinj3[acmag] = 1
+ac dec 40 1 1e9
 alter @Iinj3[acmag] = 0
-alter @Iinjs[acmag] = 1
-ac dec 40 100 1e9
-alter @Iinjs[acmag] = 0
-let z12 = v(i3)
-let z22 = v(xcore.s3)
-let z11 = {$pd}.z11
-let z21 = {$pd}.z21
-let tl = -z12*z21/(z11*z22)
+let vr = v(i3)
+let ir = i(v.xcore.vlb)
+let tl = -1/(1 - 1/(2*({$pd}.ir*vr - {$pd}.vr*ir) + {$pd}.vr + ir))
 let tmag = abs(tl)
 let tph = 180/pi*cph(tl)
 let t0db = 20*log10(tmag[0])
@@ -263,7 +263,7 @@ if (fu < 0) | (fd < 0)
   let nerr = nerr + 1
 else
   meas ac phu find tph at=$&fu
-  let pm = 180 + phu - t0ph
+  let pm = 180 + phu - 360*floor((180 + phu)/360)
   let ugf_s3_khz = fu/1e3
   let pole_d3_khz = fd/1e3
 * the closed s3 loop follows g1 up to about its crossover: that is s3's pole on the x path

@@ -1,116 +1,538 @@
-rw_tia block bench: DC transfer, transimpedance bandwidth, op-amp gain, TIA loop stability, supply, pd
+rw_tia block bench: DC transfer, transimpedance bandwidth, op-amp UGF, TIA loop gain and phase margin, supply, pd, wake
 * cells: rw_tia
-.include header.inc
-* Ideal bias lines: an ideal I0 (1 uA typ, 0.75 uA slow_cold, 1.53 uA fast_hot, picked by the corner's
-* supply) through the contract's unit devices: vbp a PMOS 2/4 diode; vbpc a PMOS 2/1 diode whose source
-* sits 0.55 V below vdd; vbn an NMOS 1/4 diode; vbnc an NMOS 1/1 diode whose source sits at 0.38 V
-* (the levels rw_i0gen makes). N carries 1 pF (cn) besides the cell's own input and Cf; out drives 2 pF.
-.param i0v = {vdd < 3.15 ? 0.75u : (vdd > 3.45 ? 1.53u : 1u)}
-.param cn = 1p
-.option method=gear reltol=1e-4 noinit
-vdd vdd 0 dc {vdd}
-xdp vbp vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
-ibp vbp 0 {i0v}
-vpcs vdd pcs 0.55
-xdpc vbpc vbpc pcs pcs sg13_hv_pmos w=2u l=1u ng=1 m=1
-ibpc vbpc 0 {i0v}
-xdn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
-ibn vdd vbn {i0v}
-vqc qc 0 0.38
-xdnc vbnc vbnc qc 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
-ibnc vdd vbnc {i0v}
-* the TIA on its own supply source (its current alone), vref 0.6 V through 1 kohm
-vddt vddt 0 dc {vdd}
-vr vr0 0 0.6
-rr vr0 ref 1k
-vpd pd 0 0
-vpdb pdb 0 {vdd}
-cn n 0 {cn}
-iin 0 nin dc 0 ac 0
-vmi nin n 0
-cl out 0 2p
-iio 0 out dc 0 ac 0
-xt vddt 0 n ref out vbp vbpc vbn vbnc pd pdb rw_tia
-* power-down copy: pd high, bias lines where rw_i0gen puts them in pd, 0.64 uA pushed into n
-vddq vddq 0 dc {vdd}
-vpdq pdq 0 {vdd}
-vpdbq pdbq 0 0
-cnq nq 0 {cn}
-iinq 0 nq 0.64u
-clq outq 0 2p
-xq vddq 0 nq ref outq vddq vddq 0 0 pdq pdbq rw_tia
+* ------------------------------------------------------------------------------------------------
+* What it does. The transimpedance stage alone. An ideal current Iout into n; ref at 0.6 V through
+* 1 kohm; n carries cn (0.1 pF and 0.5 pF are both run) besides the cell's own input and Cf; out
+* drives 2 pF to vss (and the cell's Rf). Bias lines come from an ideal I0 through the contract's unit
+* devices (the levels rw_i0gen makes): vbpc a PMOS 2/1 diode whose source sits 0.55 V below vdd, vbp
+* the 2/4 unit under its 2/1 cascode with its gate on the cascode's drain; vbnc an NMOS 1/1 diode on
+* 0.38 V, vbn the 1/4 unit under its 1/1 cascode. I0 follows the corner (rhigh): 1 uA typ, 0.75 uA
+* slow_cold, 1.53 uA fast_hot, picked from the header's vdd. FS = 0.64*I0 (out 0.3 to 0.9 V).
+* A reference rhigh of the cell's Rf length (0.05 V either side of 0.6 V) and a reference MIM of Cf's
+* size give Rf and Cf at the corner.
+* Prints "name = value" lines:
+*   DC (Iout swept -1.1 .. +1.1 uA): rt_kohm (slope fitted over |Iout| <= FS), gain_err_pct (against
+*   the reference rhigh), nl_pct (max residual over |Iout| <= FS, % of the FS output FS*Rref),
+*   vos_mv (V(n)-V(ref) at Iout = 0), vos_fs_max_mv (max |V(n)-V(ref)| over |Iout| <= FS),
+*   out_lin_lo_v / out_lin_hi_v (lowest / highest out still within 1% FS of the fitted line),
+*   out_min_v / out_max_v (over the whole sweep), idd_ua (Iout = 0), idd_max_ua (over the sweep).
+*   AC from Iout to out, per cn: bw_cl_khz (-3 dB), peak_db, ugf_opamp_mhz (|out/(n-ref)| = 1).
+*   Loop gain by Tian's double injection at the cell's probe (Vlb, + terminal on lbd; current
+*   injected into lbd), the same formula as the project's loops bench, per cn and at Iout = 0 and
+*   +-FS: lg_db (at 1 Hz), ugf_loop_mhz, pm_deg; then lg_min_db and pm_min_deg. Suffixes: _zero
+*   Iout = 0; _pfs Iout = +FS (out near 0.3 V); _mfs Iout = -FS (out near 0.9 V). FS, not a fixed
+*   +-1 uA: +-1 uA is FS at fast_hot only and lies beyond the output's range at slow_cold.
+*   pd (a second copy, its bias lines where rw_i0gen puts them in pd, Iout = 0): out_pd_mv, idd_pd_ua.
+*   Wake: the same copy released at 5 us (bias lines and Iout = -FS follow pd over 10 ns);
+*   wake_settle_us = time from release until out stays within 1% FS of its final value.
+* A failed measure (crossover, -3 dB point, settling point not found), a transfer with no
+* transresistance or a wake that ends off its DC value prints ERROR and the deck exits 1. A figure off
+* its budget prints a NOTE line (budgets: rhowatt architecture, Budgets and Stability).
+* From the DC sweep on, every node has 1e12 ohm to ground (option rshunt; see the DC section).
+* ------------------------------------------------------------------------------------------------
+.param i0 = {vdd < 3.15 ? 0.75u : (vdd > 3.45 ? 1.53u : 1u)}
+* keep these equal to the cell's RF length and CF size (cells/rw_tia.sch)
+.param rf_l = 317.8u
+.param cf_w = 15.5u
 
+Vdd vdd 0 {vdd}
+Vi0 ni0 0 {i0}
+
+* ---- ideal bias lines ----
+Vpcs vdd pcs 0.55
+Xbpc vbpc vbpc pcs pcs sg13_hv_pmos w=2u l=1u ng=1 m=1
+Ibpc vbpc 0 {i0}
+Xbp pu2 vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
+Xbpk vbp vbpc pu2 pu2 sg13_hv_pmos w=2u l=1u ng=1 m=1
+Ibp vbp 0 {i0}
+Vqc qc 0 0.38
+Ibnc vdd vbnc {i0}
+Xbnc vbnc vbnc qc 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
+Ibn vdd vbn {i0}
+Xbnk vbn vbnc nl2 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
+Xbn nl2 vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+
+* ---- the cell in operation, on its own supply source ----
+Vddt vddt 0 {vdd}
+Vr0 vr0 0 0.6
+Rr vr0 ref 1k
+Vpd0 pd0 0 0
+Vpdb0 pdb0 0 {vdd}
+Iin 0 nin dc 0 ac 0
+Vmi nin n 0
+Cn n 0 0.1p
+Cl out 0 2p
+Iinj 0 xt.lbd dc 0 ac 0
+xt vddt 0 n ref out vbp vbpc vbn vbnc pd0 pdb0 rw_tia
+
+* ---- references: rhigh of Rf's length, MIM of Cf's size ----
+Vra ra 0 0.65
+Vrb rb 0 0.55
+XRref ra rb 0 rhigh w=1e-6 l={rf_l} m=1 b=0
+Vcref cr 0 dc 0 ac 1
+XCref cr 0 cap_cmim w={cf_w} l={cf_w} m=1
+
+* ---- power-down and wake copy ----
+* pdw is high (pd) until 5 us, then falls in 10 ns; the bias lines follow it as rw_i0gen moves them
+* (vbp, vbpc to vdd; vbn, vbnc to vss in pd), and so does Iout (-FS once awake: out goes to 0.9 V).
+Vddw vddw 0 {vdd}
+Vpdw pdw 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+Bpdbw pdbw 0 V = V(vdd) - V(pdw)
+Bbpw vbpw 0 V = V(vbp) + (V(vdd) - V(vbp))*V(pdw)/V(vdd)
+Bbpcw vbpcw 0 V = V(vbpc) + (V(vdd) - V(vbpc))*V(pdw)/V(vdd)
+Bbnw vbnw 0 V = V(vbn)*(1 - V(pdw)/V(vdd))
+Bbncw vbncw 0 V = V(vbnc)*(1 - V(pdw)/V(vdd))
+Biw 0 nw I = -0.64*V(ni0)*(1 - V(pdw)/V(vdd))
+Cnw nw 0 0.5p
+Clw outw 0 2p
+xw vddw 0 nw ref outw vbpw vbpcw vbnw vbncw pdw pdbw rw_tia
+
+.options reltol=1e-4 method=gear
+* starting point for the operating point (the cell's nodes near where they settle; Newton alone wandered)
+.nodeset v(n)=0.6 v(out)=0.6 v(xt.lbd)=0.6 v(xt.cz)=0.6 v(xt.d1)=0.65 v(xt.a)=0.7 v(xt.tl)=1.2
 .control
 set num_threads=1
 set noaskquit
-echo "== operating point (iin = 0)"
+set nerr = 0
+set nnote = 0
+
+* ================= operating point: references, Iout = 0, pd state =================
 op
-let vout_v = v(out)
-let vn_v = v(n)
-let vos_mv = 1e3*(v(n) - v(ref))
-let idd_ua = -1e6*i(vddt)
-let out_pd_v = v(outq)
-let idd_pd_ua = -1e6*i(vddq)
-let cf_pf = 1e12*@c.xt.xcf.c1[capacitance]
-let cc_pf = 1e12*@c.xt.xcc.c1[capacitance]
-set opplot = $curplot
-print vout_v vn_v vos_mv idd_ua out_pd_v idd_pd_ua cf_pf cc_pf
-echo "== DC transfer, iin -0.64 .. +0.64 uA into n"
-dc iin -0.64u 0.64u 0.01u
+let i0v = v(ni0)
+let fs = 0.64*i0v
+let rref = 0.1/(-i(vra))
+let i0u = i0v*1e6
+let rrefk = rref/1e3
+echo i0_ua = $&i0u
+echo rf_ref_kohm = $&rrefk
+let out0 = v(out)
+let vos = 1e3*(v(n) - v(ref))
+let idd = -1e6*i(vddt)
+let outpd = 1e3*v(outw)
+let iddpd = -1e6*i(vddw)
+echo out_zero_v = $&out0
+echo vos_mv = $&vos
+echo idd_ua = $&idd
+echo out_pd_mv = $&outpd
+echo idd_pd_ua = $&iddpd
+set i0s = $&i0v
+set fss = $&fs
+set rrefs = $&rref
+set out0s = $&out0
+if abs(outpd) gt 10
+  echo NOTE: out_pd_mv off budget (|out| <= 10 mV in pd)
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+if iddpd gt 0.05
+  echo NOTE: idd_pd_ua above the 0.05 uA design line
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+
+* ================= DC transfer =================
+* from here on every node has 1e12 ohm to ground (the sweep into clipping at slow_cold otherwise
+* passed through a singular matrix at RZ's inner node during gmin stepping); the pd figures above are without it
+option rshunt=1e12
+dc iin -1.1u 1.1u 0.01u
 let x = i(vmi)
 let y = v(out)
-let mx = mean(x)
-let my = mean(y)
-let slope = (mean(x*y) - mx*my)/(mean(x*x) - mx*mx)
-let rf_fit_kohm = -slope/1e3
-let fit = my + slope*(x - mx)
-let lin_err_pct = 100*vecmax(abs(y - fit))/0.3
-let ideal = v(ref) - 470k*x
-let err_ideal_pct = 100*vecmax(abs(y - ideal))/0.3
-let out_min_v = vecmin(y)
-let out_max_v = vecmax(y)
-let f_rfcf_khz = 1/(2*pi*rf_fit_kohm*1e3*{$opplot}.cf_pf*1e-12)/1e3
-print rf_fit_kohm f_rfcf_khz lin_err_pct err_ideal_pct out_min_v out_max_v
-echo "== transimpedance and op-amp gain (ac current into n)"
-alter @iin[acmag]=1
+let fsv = $fss
+let w = abs(x) le (fsv*1.0001)
+let nw = mean(w)*length(w)
+if nw lt 20
+  echo ERROR: fewer than 20 sweep points within +-FS
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let mx = mean(w*x)/mean(w)
+let my = mean(w*y)/mean(w)
+let sl = mean(w*(x - mx)*(y - my))/mean(w*(x - mx)*(x - mx))
+let rt = -sl/1e3
+let rr = $rrefs
+let gerr = (-sl/rr - 1)*100
+let fit = my + sl*(x - mx)
+let res = abs(y - fit)
+let nl = vecmax(w*res)/(fsv*rr)*100
+echo rt_kohm = $&rt
+echo gain_err_pct = $&gerr
+echo nl_pct = $&nl
+let vd = abs(v(n) - v(ref))*1e3
+let vosfs = vecmax(w*vd)
+echo vos_fs_max_mv = $&vosfs
+let ok = res le (0.01*fsv*rr)
+let ylo = y + (1 - ok)*10
+let yhi = y - (1 - ok)*10
+let olo = vecmin(ylo)
+let ohi = vecmax(yhi)
+let omin = vecmin(y)
+let omax = vecmax(y)
+echo out_lin_lo_v = $&olo
+echo out_lin_hi_v = $&ohi
+echo out_min_v = $&omin
+echo out_max_v = $&omax
+let iddmax = vecmax(-1e6*i(vddt))
+echo idd_max_ua = $&iddmax
+if rt lt 100
+  echo ERROR: transresistance not found (rt_kohm < 100)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+if olo gt 0.3
+  echo NOTE: linear swing does not reach 0.3 V
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+if ohi lt 0.9
+  echo NOTE: linear swing does not reach 0.9 V
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+
+* ================= closed loop from Iout to out, op-amp gain =================
+alter iin ac = 1
+alter @cn[capacitance] = 0.1p
 ac dec 40 1 1g
-let zt_db = db(v(out))
-let zt0_db = zt_db[0]
-let zt0_kohm = mag(v(out))[0]/1e3
-meas ac f3db_zt when zt_db=zt0_db-3 fall=1
-let f3db_zt_khz = f3db_zt/1e3
-let aol = -v(out)/v(n)
-let aol_db = db(aol)
-let aol0_db = aol_db[0]
-meas ac ugf_opamp when aol_db=0 fall=1
-let ugf_opamp_mhz = ugf_opamp/1e6
-meas ac a100k find aol_db at=100k
-let gbw_mhz = 0.1*10^(a100k/20)
-print zt0_kohm f3db_zt_khz aol0_db ugf_opamp_mhz gbw_mhz
-echo "== TIA loop gain: Middlebrook double injection at xt.Vlp (0 V source between op-amp output oa and out)"
-alter @iin[acmag]=0
-alter @v.xt.vlp[acmag]=1
+let cfp = mag(i(vcref))/(2*pi*frequency)*1e12
+let cf = cfp[120]
+echo cf_ref_pf = $&cf
+let frc = 1/(2*pi*$rrefs*cf*1e-12)/1e3
+echo f_rfcf_khz = $&frc
+let zt = mag(v(out))
+let zdb = db(zt)
+let z0 = zdb[0]
+let lvl = z0 - 3.0103
+let f3 = -1
+meas ac f3 when zdb=lvl fall=1
+if f3 lt 0
+  echo ERROR: closed-loop -3 dB point not found (cn 0.1 pF)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let bw = f3/1e3
+let pk = vecmax(zdb) - z0
+echo bw_cl_khz_cn0p1 = $&bw
+echo peak_db_cn0p1 = $&pk
+let adb = db(v(out)/(v(n) - v(ref)))
+let ua = -1
+meas ac ua when adb=0 fall=1
+if ua lt 0
+  echo ERROR: op-amp unity-gain frequency not found (cn 0.1 pF)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let uam = ua/1e6
+let a0 = adb[0]
+echo ugf_opamp_mhz_cn0p1 = $&uam
+echo a0_opamp_db = $&a0
+if frc lt 600
+  echo NOTE: Rf*Cf pole below 600 kHz
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+if uam lt 5
+  echo NOTE: op-amp unity-gain frequency below 5 MHz
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+alter @cn[capacitance] = 0.5p
 ac dec 40 1 1g
-let tv = -v(xt.oa)/v(out)
-set tvplot = $curplot
-alter @v.xt.vlp[acmag]=0
-alter @iio[acmag]=1
+let zt = mag(v(out))
+let zdb = db(zt)
+let z0 = zdb[0]
+let lvl = z0 - 3.0103
+let f3 = -1
+meas ac f3 when zdb=lvl fall=1
+if f3 lt 0
+  echo ERROR: closed-loop -3 dB point not found (cn 0.5 pF)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let bw = f3/1e3
+let pk = vecmax(zdb) - z0
+echo bw_cl_khz_cn0p5 = $&bw
+echo peak_db_cn0p5 = $&pk
+let adb = db(v(out)/(v(n) - v(ref)))
+let ua = -1
+meas ac ua when adb=0 fall=1
+if ua lt 0
+  echo ERROR: op-amp unity-gain frequency not found (cn 0.5 pF)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let uam = ua/1e6
+echo ugf_opamp_mhz_cn0p5 = $&uam
+alter iin ac = 0
+
+* ================= TIA loop gain (Tian), 2 x 3 cases, unrolled =================
+* T = -1/(1 - 1/(2*(I1*V2 - V1*I2) + V1 + I2)); run 1: Vlb ac 1 (V1, I1); run 2: 1 A into lbd (V2, I2)
+set lgmin = 1000
+set pmmin = 1000
+let fsn = 0 - $fss
+set fsns = $&fsn
+* ---- cn 0.1 pF, Iout = 0 ----
+alter @cn[capacitance] = 0.1p
+alter iin dc = 0
+alter @v.xt.vlb[acmag] = 1
 ac dec 40 1 1g
-let ti = -i(v.xt.vlp)/(1+i(v.xt.vlp))
-let tl = ({$tvplot}.tv*ti - 1)/({$tvplot}.tv + ti + 2)
-let tl_db = db(tl)
-let tl_ph = 180/pi*cph(tl)
-let loop0_db = tl_db[0]
-meas ac fc_loop when tl_db=0 fall=1
-meas ac ph_at_fc find tl_ph when tl_db=0 fall=1
-let fc_loop_mhz = fc_loop/1e6
-let pm_tia = 180 + ph_at_fc
-meas ac fc_last when tl_db=0 cross=last
-let n_cross_check = fc_last - fc_loop
-meas ac f180 when tl_ph=-180 cross=1
-meas ac gm_at_f180 find tl_db at=f180
-let gain_margin_db = -gm_at_f180
-print loop0_db fc_loop_mhz pm_tia gain_margin_db n_cross_check
-quit
+set pv = $curplot
+alter @v.xt.vlb[acmag] = 0
+alter iinj ac = 1
+ac dec 40 1 1g
+alter iinj ac = 0
+let v1 = {$pv}.v(xt.lbd)
+let i1 = {$pv}.i(v.xt.vlb)
+let t = -1/(1 - 1/(2*(i1*v(xt.lbd) - v1*i(v.xt.vlb)) + v1 + i(v.xt.vlb)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let fc = -1
+let ph = 0
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+if fc lt 0
+  echo ERROR: loop crossover not found (cn 0.1 pF, Iout 0)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let pm = 180 + ph - 360*floor((180 + ph)/360)
+let lg = tdb[0]
+let fcm = fc/1e6
+echo lg_db_cn0p1_zero = $&lg
+echo ugf_loop_mhz_cn0p1_zero = $&fcm
+echo pm_deg_cn0p1_zero = $&pm
+if lg lt $lgmin
+  set lgmin = $&lg
+end
+if pm lt $pmmin
+  set pmmin = $&pm
+end
+* ---- cn 0.1 pF, Iout = +FS ----
+alter iin dc = $fss
+alter @v.xt.vlb[acmag] = 1
+ac dec 40 1 1g
+set pv = $curplot
+alter @v.xt.vlb[acmag] = 0
+alter iinj ac = 1
+ac dec 40 1 1g
+alter iinj ac = 0
+let v1 = {$pv}.v(xt.lbd)
+let i1 = {$pv}.i(v.xt.vlb)
+let t = -1/(1 - 1/(2*(i1*v(xt.lbd) - v1*i(v.xt.vlb)) + v1 + i(v.xt.vlb)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let fc = -1
+let ph = 0
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+if fc lt 0
+  echo ERROR: loop crossover not found (cn 0.1 pF, Iout +FS)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let pm = 180 + ph - 360*floor((180 + ph)/360)
+let lg = tdb[0]
+let fcm = fc/1e6
+echo lg_db_cn0p1_pfs = $&lg
+echo ugf_loop_mhz_cn0p1_pfs = $&fcm
+echo pm_deg_cn0p1_pfs = $&pm
+if lg lt $lgmin
+  set lgmin = $&lg
+end
+if pm lt $pmmin
+  set pmmin = $&pm
+end
+* ---- cn 0.1 pF, Iout = -FS ----
+alter iin dc = $fsns
+alter @v.xt.vlb[acmag] = 1
+ac dec 40 1 1g
+set pv = $curplot
+alter @v.xt.vlb[acmag] = 0
+alter iinj ac = 1
+ac dec 40 1 1g
+alter iinj ac = 0
+let v1 = {$pv}.v(xt.lbd)
+let i1 = {$pv}.i(v.xt.vlb)
+let t = -1/(1 - 1/(2*(i1*v(xt.lbd) - v1*i(v.xt.vlb)) + v1 + i(v.xt.vlb)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let fc = -1
+let ph = 0
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+if fc lt 0
+  echo ERROR: loop crossover not found (cn 0.1 pF, Iout -FS)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let pm = 180 + ph - 360*floor((180 + ph)/360)
+let lg = tdb[0]
+let fcm = fc/1e6
+echo lg_db_cn0p1_mfs = $&lg
+echo ugf_loop_mhz_cn0p1_mfs = $&fcm
+echo pm_deg_cn0p1_mfs = $&pm
+if lg lt $lgmin
+  set lgmin = $&lg
+end
+if pm lt $pmmin
+  set pmmin = $&pm
+end
+* ---- cn 0.5 pF, Iout = 0 ----
+alter @cn[capacitance] = 0.5p
+alter iin dc = 0
+alter @v.xt.vlb[acmag] = 1
+ac dec 40 1 1g
+set pv = $curplot
+alter @v.xt.vlb[acmag] = 0
+alter iinj ac = 1
+ac dec 40 1 1g
+alter iinj ac = 0
+let v1 = {$pv}.v(xt.lbd)
+let i1 = {$pv}.i(v.xt.vlb)
+let t = -1/(1 - 1/(2*(i1*v(xt.lbd) - v1*i(v.xt.vlb)) + v1 + i(v.xt.vlb)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let fc = -1
+let ph = 0
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+if fc lt 0
+  echo ERROR: loop crossover not found (cn 0.5 pF, Iout 0)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let pm = 180 + ph - 360*floor((180 + ph)/360)
+let lg = tdb[0]
+let fcm = fc/1e6
+echo lg_db_cn0p5_zero = $&lg
+echo ugf_loop_mhz_cn0p5_zero = $&fcm
+echo pm_deg_cn0p5_zero = $&pm
+if lg lt $lgmin
+  set lgmin = $&lg
+end
+if pm lt $pmmin
+  set pmmin = $&pm
+end
+* ---- cn 0.5 pF, Iout = +FS ----
+alter iin dc = $fss
+alter @v.xt.vlb[acmag] = 1
+ac dec 40 1 1g
+set pv = $curplot
+alter @v.xt.vlb[acmag] = 0
+alter iinj ac = 1
+ac dec 40 1 1g
+alter iinj ac = 0
+let v1 = {$pv}.v(xt.lbd)
+let i1 = {$pv}.i(v.xt.vlb)
+let t = -1/(1 - 1/(2*(i1*v(xt.lbd) - v1*i(v.xt.vlb)) + v1 + i(v.xt.vlb)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let fc = -1
+let ph = 0
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+if fc lt 0
+  echo ERROR: loop crossover not found (cn 0.5 pF, Iout +FS)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let pm = 180 + ph - 360*floor((180 + ph)/360)
+let lg = tdb[0]
+let fcm = fc/1e6
+echo lg_db_cn0p5_pfs = $&lg
+echo ugf_loop_mhz_cn0p5_pfs = $&fcm
+echo pm_deg_cn0p5_pfs = $&pm
+if lg lt $lgmin
+  set lgmin = $&lg
+end
+if pm lt $pmmin
+  set pmmin = $&pm
+end
+* ---- cn 0.5 pF, Iout = -FS ----
+alter iin dc = $fsns
+alter @v.xt.vlb[acmag] = 1
+ac dec 40 1 1g
+set pv = $curplot
+alter @v.xt.vlb[acmag] = 0
+alter iinj ac = 1
+ac dec 40 1 1g
+alter iinj ac = 0
+let v1 = {$pv}.v(xt.lbd)
+let i1 = {$pv}.i(v.xt.vlb)
+let t = -1/(1 - 1/(2*(i1*v(xt.lbd) - v1*i(v.xt.vlb)) + v1 + i(v.xt.vlb)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let fc = -1
+let ph = 0
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+if fc lt 0
+  echo ERROR: loop crossover not found (cn 0.5 pF, Iout -FS)
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let pm = 180 + ph - 360*floor((180 + ph)/360)
+let lg = tdb[0]
+let fcm = fc/1e6
+echo lg_db_cn0p5_mfs = $&lg
+echo ugf_loop_mhz_cn0p5_mfs = $&fcm
+echo pm_deg_cn0p5_mfs = $&pm
+if lg lt $lgmin
+  set lgmin = $&lg
+end
+if pm lt $pmmin
+  set pmmin = $&pm
+end
+alter iin dc = 0
+echo lg_min_db = $lgmin
+echo pm_min_deg = $pmmin
+if $lgmin lt 60
+  echo NOTE: TIA loop gain below 60 dB
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+if $pmmin lt 60
+  echo NOTE: TIA phase margin below the 60 deg design line
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+if $pmmin lt 45
+  echo NOTE: TIA phase margin below the 45 deg limit
+  let tmp = $nnote + 1
+  set nnote = $&tmp
+end
+
+* ================= wake from pd =================
+tran 5n 45u 0 20n
+let vo = v(outw)
+let vfin = vo[length(vo) - 1]
+echo wake_final_v = $&vfin
+let tol = 0.01*$fss*$rrefs
+let verr = abs(vo - vfin)
+let ts = -1
+meas tran ts when verr=tol cross=last
+if ts lt 0
+  echo ERROR: wake settling point not found
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+let tsu = (ts - 5e-6)*1e6
+echo wake_settle_us = $&tsu
+let vexp = $out0s + $fss*$rrefs
+let dfin = abs(vfin - vexp)*1e3
+echo wake_final_vs_dc_mv = $&dfin
+if dfin gt 5
+  echo ERROR: wake final value is not the DC value (-FS): not settled or wrong state
+  let tmp = $nerr + 1
+  set nerr = $&tmp
+end
+
+* ================= verdict =================
+echo checks_failed = $nerr
+echo budget_notes = $nnote
+if $nerr gt 0
+  echo ERROR: $nerr failed checks in the rw_tia bench
+  quit 1
+end
+quit 0
 .endc
 .end

@@ -1,0 +1,114 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rw_tia: transimpedance output stage. Two-stage Miller op-amp (PMOS input pair, NMOS mirror, NMOS common-source second stage);} 0 -460 0 0 0.35 0.35 {}
+T {Rf = 470k rhigh and Cf from n to out; (+) input ref (vref, 0.6 V), (-) input n (summing node N): out = vref - Rf*Iout, Iout the current into n.} 0 -425 0 0 0.25 0.25 {}
+T {Bias: contract units on vbp/vbpc (each carries I0). pd high: out and the driver gate pulled to vss; bias lines are pulled off by rw_i0gen. pdb is a contract port, not used inside.} 0 -400 0 0 0.25 0.25 {}
+T {Loop probe: Vlb (0 V, + on lbd = the second stage's drain, - on out); the loops bench injects into lbd (Tian).} 0 -375 0 0 0.25 0.25 {}
+C {iopin.sym} 0 -320 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
+C {iopin.sym} 0 -240 0 0 {name=p3 lab=n}
+C {ipin.sym} 0 -200 0 0 {name=p4 lab=ref}
+C {opin.sym} 0 -160 0 0 {name=p5 lab=out}
+C {ipin.sym} 0 -120 0 0 {name=p6 lab=vbp}
+C {ipin.sym} 0 -80 0 0 {name=p7 lab=vbpc}
+C {ipin.sym} 0 -40 0 0 {name=p8 lab=vbn}
+C {ipin.sym} 0 0 0 0 {name=p9 lab=vbnc}
+C {ipin.sym} 0 40 0 0 {name=p10 lab=pd}
+C {ipin.sym} 0 80 0 0 {name=p11 lab=pdb}
+T {Input stage} 300 -340 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=MT[3:0] w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -290 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 320 -230 0 1 {name=l2 lab=ta}
+C {lab_pin.sym} 280 -260 0 0 {name=l3 lab=vbp}
+C {lab_pin.sym} 320 -260 0 1 {name=l4 lab=vdd}
+T {tail: 4 vbp units (contract PMOS 2/4) = 4 I0: gm1 38 uS at typ (32 slow_cold), op-amp UGF >= 5 MHz with CC; supply budget} 350 -285 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -160 0 0 {name=MTC[3:0] w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -190 0 1 {name=l5 lab=ta}
+C {lab_pin.sym} 320 -130 0 1 {name=l6 lab=tl}
+C {lab_pin.sym} 280 -160 0 0 {name=l7 lab=vbpc}
+C {lab_pin.sym} 320 -160 0 1 {name=l8 lab=ta}
+T {4 vbpc units (2/1): cascode; units at VSD 0.55 V like every copy, tl 1.13-1.31 V leaves the cascode 1.1 V or more} 350 -185 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -40 0 0 {name=M1 w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -70 0 1 {name=l9 lab=tl}
+C {lab_pin.sym} 320 -10 0 1 {name=l10 lab=a}
+C {lab_pin.sym} 280 -40 0 0 {name=l11 lab=n}
+C {lab_pin.sym} 320 -40 0 1 {name=l12 lab=tl}
+T {inverting input (gate n) W/L 40u/1u: gm/I 15-22 /V at 2 I0 (UGF); 40 um2: sigma(Vos) of the pair 1.0 mV;} 350 -65 0 0 0.18 0.18 {}
+T {bulk on its source tl; drain a on the mirror's diode side; input capacitance small against N's 0.1-0.5 pF} 350 -45 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -40 0 0 {name=M2 w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -70 0 1 {name=l13 lab=tl}
+C {lab_pin.sym} 720 -10 0 1 {name=l14 lab=d1}
+C {lab_pin.sym} 680 -40 0 0 {name=l15 lab=ref}
+C {lab_pin.sym} 720 -40 0 1 {name=l16 lab=tl}
+T {non-inverting input (gate ref), same size as M1; drain d1 = first-stage output} 750 -65 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MLA[1:0] w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l17 lab=a}
+C {lab_pin.sym} 320 130 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 280 100 0 0 {name=l19 lab=a}
+C {lab_pin.sym} 320 100 0 1 {name=l20 lab=vss}
+T {mirror diode: 2 units 4u/4u (I0 each), 32 um2 a side: the load pair adds about 1 mV to Vos (TIA mismatch share);} 350 75 0 0 0.18 0.18 {}
+T {long L keeps gm_load below gm1, so its mismatch enters Vos reduced; pole at a far above the loop's crossover} 350 95 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MLB[1:0] w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l21 lab=d1}
+C {lab_pin.sym} 720 130 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 680 100 0 0 {name=l23 lab=a}
+C {lab_pin.sym} 720 100 0 1 {name=l24 lab=vss}
+T {mirror output: same units; d1 (0.58-0.70 V) = driver gate} 750 75 0 0 0.18 0.18 {}
+T {Second stage} 1300 -340 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -260 0 0 {name=MP[9:0] w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -290 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 1320 -230 0 1 {name=l26 lab=pa}
+C {lab_pin.sym} 1280 -260 0 0 {name=l27 lab=vbp}
+C {lab_pin.sym} 1320 -260 0 1 {name=l28 lab=vdd}
+T {load: 10 vbp units = 10 I0: gm2 (second pole gm2/2 pF) and sources up to 0.64 I0 into Rf plus 2 pF slew; 14 uA total at typ} 1350 -285 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -160 0 0 {name=MPC[9:0] w=2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -190 0 1 {name=l29 lab=pa}
+C {lab_pin.sym} 1320 -130 0 1 {name=l30 lab=lbd}
+C {lab_pin.sym} 1280 -160 0 0 {name=l31 lab=vbpc}
+C {lab_pin.sym} 1320 -160 0 1 {name=l32 lab=pa}
+T {10 vbpc units: cascoded load, so the driver alone sets the stage's output resistance (loop gain >= 84 dB)} 1350 -185 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MD w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l33 lab=lbd}
+C {lab_pin.sym} 1320 30 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 1280 0 0 0 {name=l35 lab=d1}
+C {lab_pin.sym} 1320 0 0 1 {name=l36 lab=vss}
+T {driver 40u/1u ng=4: gm/I 14-21 /V at 10 I0, gm2 150-220 uS: second pole above the loop crossover;} 1350 -25 0 0 0.18 0.18 {}
+T {stays linear down to out = 0.26 V and below (0.3 V needed); lbd is its drain, the driving side of the loop probe} 1350 -5 0 0 0.18 0.18 {}
+C {vsource.sym} 1700 -40 0 0 {name=Vlb value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 1700 -70 0 1 {name=l37 lab=lbd}
+C {lab_pin.sym} 1700 -10 0 1 {name=l38 lab=out}
+T {Vlb: 0 V loop-break probe, + on lbd (driving side), - on out} 1720 -60 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CC model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 1 {name=l39 lab=d1}
+C {lab_pin.sym} 1000 230 0 1 {name=l40 lab=cz}
+T {CC: Miller capacitor 23u x 23u MIM (about 0.8 pF) from d1: gm1/(2 pi CC) near 6 MHz at slow_cold (UGF >= 5 MHz)} 1020 180 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1000 320 0 0 {name=RZ w=1e-6 l=20u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 290 0 1 {name=l41 lab=cz}
+C {lab_pin.sym} 1000 350 0 1 {name=l42 lab=lbd}
+T {RZ: rhigh l=20u (30k typ, about 5/gm2): the Miller zero becomes a left-half-plane zero near the crossover; PM 66-91 deg (l=5u: 57 deg)} 1020 300 0 0 0.18 0.18 {}
+T {Feedback} 2100 -340 0 0 0.22 0.22 {}
+C {sg13g2_pr/rhigh.sym} 2100 -240 0 0 {name=RF w=1e-6 l=317.8u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -270 0 1 {name=l43 lab=n}
+C {lab_pin.sym} 2100 -210 0 1 {name=l44 lab=out}
+T {Rf = 470k: rhigh w=1u l=317.8u (typ run: 473.2k at l=320u, so 317.8u for 470k); moves with the corner, K is a ratio} 2120 -260 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -120 0 0 {name=CF model=cap_cmim w=15.5u l=15.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -150 0 1 {name=l45 lab=n}
+C {lab_pin.sym} 2100 -90 0 1 {name=l46 lab=out}
+T {Cf 15.5u x 15.5u MIM (0.36 pF typ): Rf*Cf pole >= 600 kHz at slow_cold (639 kHz; 16u gave 599); its zero holds the PM at 0.5 pF on n} 2120 -140 0 0 0.18 0.18 {}
+T {Power-down} 2100 20 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MSO w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 1 {name=l47 lab=out}
+C {lab_pin.sym} 2120 130 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 2080 100 0 0 {name=l49 lab=pd}
+C {lab_pin.sym} 2120 100 0 1 {name=l50 lab=vss}
+T {pd switch: out to vss (within 10 mV in pd); off (VGS = 0) in operation} 2150 75 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 220 0 0 {name=MSD w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 190 0 1 {name=l51 lab=d1}
+C {lab_pin.sym} 2120 250 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 2080 220 0 0 {name=l53 lab=pd}
+C {lab_pin.sym} 2120 220 0 1 {name=l54 lab=vss}
+T {pd switch: driver gate d1 to vss, so MD is off and lbd does not fight MSO} 2150 195 0 0 0.18 0.18 {}
