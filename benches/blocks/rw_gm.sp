@@ -11,7 +11,7 @@ rw_gm block bench: DC transfer, copy errors, output conductance, FVF loop gain a
 .param lr1 = 84.45u
 .param lr2 = 169.0u
 Vdd vdd 0 {vdd}
-* I0 as a node voltage (1 V per A scaled by 1e6 is not used: the node carries the value in A) for the control block
+* I0 carried as a node voltage (its value in A, read as v(ni0)) for the control block
 Vi0 ni0 0 {i0}
 * vbpc: PMOS w=2u l=1u diode hung from vdd - 0.45 V; vbp: the vbp unit under its vbpc cascode, gate on the
 * cascode's drain (a cascoded diode), so that the unit sits at VSD 0.45 V as in the cell

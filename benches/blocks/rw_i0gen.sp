@@ -6,13 +6,13 @@ rw_i0gen block bench: I0, copies, bias lines, I0 loop stability, start-up, power
 .param vrefv=0.6
 .option method=gear reltol=1e-4 noinit
 vddb vddb 0 dc {vdd}
-vpdb pdb_in 0 dc 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
+vpd_in pd_in 0 dc 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
 vrb vrb0 0 {vrefv}
 rrb vrb0 vrefb 1k
 v3b i3b 0 0.6
 v5b i5b 0 0.6
 vpb i0pb 0 0.6
-xb vddb 0 vrefb pdb_in pdbb i3b i5b i0pb vbpb vbpcb vbnb vbncb rw_i0gen
+xb vddb 0 vrefb pd_in pdbb i3b i5b i0pb vbpb vbpcb vbnb vbncb rw_i0gen
 * current injection at vbp for the loop probe (Middlebrook double injection with the cell's Vlp)
 iib 0 vbpb dc 0 ac 0
 

@@ -21,10 +21,24 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   source's + terminal on the driving node and the current injected there; reversed, it read -6 dB.
   Fix: every loop-break source Vlb* has its + terminal on the driving node lbd*, which the loops bench
   injects into.
-- **ngspice control loops.** A `while` loop that altered sources and ran `op` in each pass filled a
-  vector with values that matched no input (checked against a behavioural stand-in with a known
-  transfer). Fix: the zero bench runs its five operating points unrolled and reads each from its own
-  plot (op1 ... op5), checked against the same stand-in.
+- **Five operating points that read alike.** The zero bench printed the same figure for all five points
+  (0.12252% FS at typ), and the ripple bench's figure had the same flaw. Cause: the decks stored each
+  point in a vector named `e`, which is ngspice's constant (the const plot's e): `let e = ...` wrote that one
+  global vector, so op1.e ... op5.e all read the last value. (An earlier `while` loop that altered sources
+  and ran `op` showed the same symptom and was blamed on the loop; the name was the cause there too.)
+  Fix: no deck names a vector after a constant (e, c, i, pi, kelvin, echarge, boltz, planck, yes, no,
+  true, false); zero, ripple and the core bench were renamed and rerun.
+- **Loop probes named three ways.** The loops bench expected break sources vlbp/vlbn in rw_gm and vlb in
+  rw_i0gen; the cells have Vlpa/Vlpb (+ on the shunt gate, the driven side) and Vlp (+ on the OTA
+  output). Fix: the loops bench uses each cell's names; for the GM loops, whose source has its + on the
+  driven side, it combines the two injections by Middlebrook's formula as the GM block bench does; the
+  I0 generator's figure (86.1 deg at typ in the channel) agrees with its block bench (84.8 deg).
+- **signoff's schematic key.** With only `netlist` in [library], `signoff run` stopped every row with
+  "rw_i0gen has no schematic"; set to the .sch file it read "has no .subckt". Fix: `schematic` names the
+  SPICE netlist that `make` writes from the xschem schematic (build/spice/CELL.spice), as the kind's help
+  asks (SPICE or CDL).
+- **Power-down that did not power down.** The first channel drew 1.75 uA with pd high (wake bench at typ):
+  the core had no clamps. See docs/blocks/rw_core.md, failure 6.
 
 ## Budgets
 
