@@ -143,8 +143,6 @@ DEVS["TLB"] = Dev("TLB", "n", 4, 4, 2, GMID["tia_load"])
 
 
 def five_point_forms():
-    d = {}
-
     def add(form, coef, dev, group):
         form.setdefault((group, dev), 0.0)
         form[(group, dev)] += coef
@@ -180,8 +178,6 @@ def five_point_forms():
     kt = 1e3 / GMID["tia_in"]
     vos_t = [(+kt, "TM1"), (-kt, "TM2"), (+1e3 / GMID["tia_in"], "TLA"), (-1e3 / GMID["tia_in"], "TLB")]
     tia_pct_per_mv = 100 * 1e-3 / FS_OUT
-
-    groups = {"M": "loop devices", "MA": "mirror", "MB": "mirror"}
 
     def group_of(dev):
         if dev in ("M1", "M2", "M3", "M4", "M5", "M6"):
