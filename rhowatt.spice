@@ -4,7 +4,8 @@
 * Node N (n) collects Iout = I4 + I0' - I6 - I2' = -i1*i2/I0 (rhowatt architecture, Function and scaling);
 * the TIA holds it at vref and gives out = vref - Rf*Iout. Block ports: doc/interfaces.md.
 * Each feedback loop leaves its cell as a pair of ports that this level joins into one net (I0 loop: vo and
-* vbp; FVF loops: da/ga, db/gb; s3 loop: i3 and s3g; TIA: lbd and out); the loops bench splits them.
+* vbp; FVF loops: da/ga, db/gb; s3 loop: i3 and s3g; TIA: lbd and out; mirror: gd and g); the loops bench
+* splits them.
 .subckt rhowatt vdd vss isp isn vsp vsn vref out pd
 * I0 generator: I0 = vref/R0; I3, I5 sinks into the core; I0' sourced into N; bias lines; pd buffer.
 xi0 vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc vbp rw_i0gen
@@ -15,7 +16,7 @@ xgmv vdd vss vsp vsn vdd i2 n vbp vbpc vbn vbnc gva gva gvb gvb rw_gm lr=169.0u
 * Translinear core: I4 = I1*I2/I3 into N, I6 = I1*I5/I3 into the mirror.
 xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc pd pdb i3 rw_core
 * Mirror: sinks I6 from N.
-xmir vss o6 n vbnc rw_mirror
+xmir vss o6 n vbnc mg mg rw_mirror
 * Transimpedance output stage: Rf = 470 k from N to out, (+) input on vref; out pulled to vss in pd.
 xtia vdd vss n vref out vbp vbpc vbn vbnc pd pdb out rw_tia
 .ends rhowatt

@@ -7,6 +7,7 @@
 *   gm??  input drain da/db  -> shunt gate ga/gb          (rw_gm, four loops)
 *   s3    M3's drain d3 (i3) -> shunt gate s3g            (rw_core)
 *   tia   second stage lbd   -> out                       (rw_tia)
+*   mir   gate drive gd      -> pair gate g               (rw_mirror)
 * The wire loads, sources, impedances and load are benches/application.sp, which frame.sp includes too;
 * tests/test_loops.py holds the subcircuit to rhowatt.spice. A joined net's wire load sits on one side
 * of its probe, which leaves the loop gain as it is.
@@ -16,7 +17,7 @@ xi0 vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc i0_vo rw_i0gen
 xgmi vdd vss isp isn i1 vdd vdd vbp vbpc vbn vbnc gia_d gia gib_d gib rw_gm lr=84.45u
 xgmv vdd vss vsp vsn vdd i2 n vbp vbpc vbn vbnc gva_d gva gvb_d gvb rw_gm lr=169.0u
 xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc pd pdb s3g rw_core
-xmir vss o6 n vbnc rw_mirror
+xmir vss o6 n vbnc mg mg_d rw_mirror
 xtia vdd vss n vref out vbp vbpc vbn vbnc pd pdb tia_lbd rw_tia
 
 * probes
@@ -27,6 +28,7 @@ xp_gmva gva_d gva loop_probe
 xp_gmvb gvb_d gvb loop_probe
 xp_s3 i3 s3g loop_probe
 xp_tia tia_lbd out loop_probe
+xp_mir mg_d mg loop_probe
 .ends rhowatt_loops
 
 * frame: the application of benches/frame.sp around the opened channel

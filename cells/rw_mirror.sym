@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 80 {}
+B 4 -60 -20 60 120 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=vss dir=inout}
 L 4 -80 0 -60 0 {}
 T {vss} -55 -6 0 0 0.2 0.2 {}
@@ -20,5 +20,11 @@ T {out} -55 34 0 0 0.2 0.2 {}
 B 5 -62.5 57.5 -57.5 62.5 {name=vbnc dir=in}
 L 4 -80 60 -60 60 {}
 T {vbnc} -55 54 0 0 0.2 0.2 {}
-T {@symname} -50 85 0 0 0.25 0.25 {}
+B 5 -62.5 77.5 -57.5 82.5 {name=g dir=inout}
+L 4 -80 80 -60 80 {}
+T {g} -55 74 0 0 0.2 0.2 {}
+B 5 -62.5 97.5 -57.5 102.5 {name=gd dir=inout}
+L 4 -80 100 -60 100 {}
+T {gd} -55 94 0 0 0.2 0.2 {}
+T {@symname} -50 125 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}

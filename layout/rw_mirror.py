@@ -49,7 +49,6 @@ X_SHIFT      = 18.5
 X_COUPLE     = 29.5
 X_CLAMP      = 47.0
 X_CASCODE_B  = 62.0
-X_G_RISER    = 57.0   # M3 from the upper g bus down to the pair row's g bus
 
 # kit rules used by the hand-drawn parts
 CONT         = 0.16   # Cnt.a
@@ -253,7 +252,7 @@ for name, left, right in row:
     x += pair_pitch + UNIT_GAP
 row_right = x - UNIT_GAP
 
-bus_x = {"g": [X_G_RISER], "xa": [], "xb": []}
+bus_x = {"g": [], "xa": [], "xb": []}
 for index, (name, x, left, right, bar) in enumerate(units):
     for side, net in (("left", left), ("right", right)):
         xc = strip_x(x, side, pair_pitch)
@@ -274,9 +273,9 @@ for index, (name, x, left, right, bar) in enumerate(units):
         bus_x["g"] += [bar[0], bar[2]]
 
 # --------------------------------------------------------------------------------------------------
-# Middle row: MNF, MCA, MP (well on in), MCC (well on g), MD, MCB
+# Middle row: MNF, MCA, MP (well on in), MCC (well on gd), MD, MCB
 # --------------------------------------------------------------------------------------------------
-# upper buses, from the middle row up: in, vbnc, out, r, g (the copy row's gate level)
+# upper buses, from the middle row up: in, vbnc, out, r, gd (the copy row's gate level)
 follow = fingered("nmosHV", X_FOLLOW, MIDDLE_Y, FOLLOW_W, FOLLOW_L, 1)
 cascode_a = fingered("nmosHV", X_CASCODE_A, MIDDLE_Y, CASCODE_W, CASCODE_L, CASCODE_NG)
 shift = fingered("pmosHV", X_SHIFT, MIDDLE_Y, SHIFT_W, SHIFT_L, SHIFT_NG)
@@ -285,12 +284,12 @@ cascode_b = fingered("nmosHV", X_CASCODE_B, MIDDLE_Y, CASCODE_W, CASCODE_L, CASC
 clamp = fingered("nmosHV", X_CLAMP, MIDDLE_Y, CLAMP_W, CLAMP_L, 1)
 middle_top = max(d["gate"][3] for d in (follow, cascode_a, shift, couple, cascode_b, clamp))
 upper_y = {"in": middle_top + UPPER_RISE}
-for net in ("vbnc", "out", "r", "g"):
-    upper_y[net] = upper_y["in"] + BUS_PITCH * (1 + ("vbnc", "out", "r", "g").index(net))
+for net in ("vbnc", "out", "r", "gd"):
+    upper_y[net] = upper_y["in"] + BUS_PITCH * (1 + ("vbnc", "out", "r", "gd").index(net))
 upper_x = {net: [] for net in upper_y}
 
 # wells with their taps, the tap beside the device's right edge
-for dev, net in ((shift, "in"), (couple, "g")):
+for dev, net in ((shift, "in"), (couple, "gd")):
     tap_x = dev["right"] + WELL_ENC
     tap_y = MIDDLE_Y + TAP_RISE
     well_tap(tap_x, tap_y)
@@ -306,15 +305,15 @@ for dev, net in ((cascode_a, "xa"), (cascode_b, "xb")):
     riser(xc, dev["even_y"], bus_y[net])
     bus_x[net].append(xc)
 
-# odd rails: MNF's, MCA's and MD's drains and MP's source to in, MCB's drain to out, MCC's to g
-for dev, net in ((follow, "in"), (cascode_a, "in"), (shift, "in"), (cascode_b, "out"), (couple, "g"),
+# odd rails: MNF's, MCA's and MD's drains and MP's source to in, MCB's drain to out, MCC's to gd
+for dev, net in ((follow, "in"), (cascode_a, "in"), (shift, "in"), (cascode_b, "out"), (couple, "gd"),
                  (clamp, "in")):
     xc = dev["odd"][-1]
     lift(xc, dev["odd_y"], upper_y[net])
     upper_x[net].append(xc)
 
-# even rails: MNF's source to r, MP's drain, MCC's other plate and MD's source to g
-for dev, net in ((follow, "r"), (shift, "g"), (couple, "g"), (clamp, "g")):
+# even rails: MNF's source to r, MP's drain, MCC's other plate and MD's source to gd
+for dev, net in ((follow, "r"), (shift, "gd"), (couple, "gd"), (clamp, "gd")):
     xc = dev["even"][0]
     riser(xc, dev["even_y"], upper_y[net])
     upper_x[net].append(xc)
@@ -332,24 +331,21 @@ for dev, net in ((follow, "vbnc"), (shift, "r")):
     riser(xc, yc, upper_y[net])
     upper_x[net].append(xc)
 
-# g from the upper bus down to the pair row's bus
-lift(X_G_RISER, bus_y["g"], upper_y["g"])
-upper_x["g"].append(X_G_RISER)
 
 # --------------------------------------------------------------------------------------------------
-# Copy row, upside down: MS (its own diode), MB2, MSR, MB3; gates on the upper g bus, sources to the ring
+# Copy row, upside down: MS (its own diode), MB2, MSR, MB3; gates on the upper gd bus, sources to the ring
 # --------------------------------------------------------------------------------------------------
-copy_y = upper_y["g"] + CONT / 2 + CONT_TO_ACT
-copy_row = [("MS", COPY_W, "g"), ("MB2", COPY_W, "out"), ("MSR", SINK_W, "r"), ("MB3", SINK_W, "out")]
+copy_y = upper_y["gd"] + CONT / 2 + CONT_TO_ACT
+copy_row = [("MS", COPY_W, "gd"), ("MB2", COPY_W, "out"), ("MSR", SINK_W, "r"), ("MB3", SINK_W, "out")]
 x = 0.0
 copy_top = copy_y
 for name, width, drain in copy_row:
     device("nmosHV", x, copy_y, width, PAIR_L)
     bar = gate_contact(x, copy_y, PAIR_L, down=True)
-    via_row(bar[0] + VIA_END, bar[2] - VIA_END, upper_y["g"], most=6)
-    upper_x["g"] += [bar[0], bar[2]]
+    via_row(bar[0] + VIA_END, bar[2] - VIA_END, upper_y["gd"], most=6)
+    upper_x["gd"] += [bar[0], bar[2]]
     drain_x = strip_x(x, "left", pair_pitch)
-    if drain == "g":
+    if drain == "gd":
         # diode: the drain strip joins the gate bar
         strip(drain_x, copy_y, bar[1])
         rect(METAL1, drain_x, bar[1], bar[0], bar[3])
@@ -407,10 +403,14 @@ rect(TGO, outer[0] - TGO_ENC, outer[1] - TGO_ENC, outer[2] + TGO_ENC, outer[3] +
 # Port labels
 # --------------------------------------------------------------------------------------------------
 label(METAL1_PIN, "vss", outer[0], outer[1], outer[2], ring_bottom)
-for net in ("in", "out", "vbnc"):
+for net in ("in", "out", "vbnc", "gd"):
     xs = upper_x[net]
     label(METAL2_PIN, net, min(xs) - half, upper_y[net] - BUS_WIDTH / 2, min(xs) - half + 1.0,
           upper_y[net] + BUS_WIDTH / 2)
+# the pair's gate bus; the top level joins it to gd
+xs = bus_x["g"]
+label(METAL2_PIN, "g", min(xs) - half, bus_y["g"] - BUS_WIDTH / 2, min(xs) - half + 1.0,
+      bus_y["g"] + BUS_WIDTH / 2)
 
 layout.write(output)
 print(f"rw_mirror: {(outer[2] - outer[0]):.2f} x {(outer[3] - outer[1]):.2f} um written to {output}")

@@ -100,7 +100,7 @@ def subckt(lines, name):
 # rw_gm da and db, rw_core i3 (d3), rw_tia lbd.
 DRIVERS = {"xp_i0": ("xi0", 13), "xp_gmia": ("xgmi", 12), "xp_gmib": ("xgmi", 14),
            "xp_gmva": ("xgmv", 12), "xp_gmvb": ("xgmv", 14), "xp_s3": ("xcore", 5),
-           "xp_tia": ("xtia", 12)}
+           "xp_tia": ("xtia", 12), "xp_mir": ("xmir", 6)}
 
 
 def test_wrapper_is_the_product_with_probes():

@@ -15,7 +15,7 @@ Vdd vdd 0 {vdd}
 Vncs ncs 0 0.35
 Ibnc vdd vbnc {i0}
 Xbnc vbnc vbnc ncs 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
-xmir 0 in out vbnc rw_mirror
+xmir 0 in out vbnc g g rw_mirror
 Iin vdd in DC {i0} AC 0
 Vout out 0 0.6
 .options gmin=1e-15 reltol=1e-5 abstol=1e-15

@@ -10,8 +10,8 @@ rw_mirror_low block bench: mirror ratio with out at its lowest level
 * Headroom (VDS - VDSAT, for the PMOS VSD - |VDSAT|) is read on replica devices that copy each
 * mirror device's terminal voltages through ideal sources, so the figure needs no device name
 * inside the cell and reads the same on the schematic and on the extracted netlist. MCC, the
-* accumulation capacitor from in to g, carries no DC current and has no replica, and neither has
-* MD, the clamp diode from in to g, which is off over this range.
+* accumulation capacitor from in to gd, carries no DC current and has no replica, and neither has
+* MD, the clamp diode from in to gd, which is off over this range.
 
 * sizes copied from rw_i0gen (Rc) and rw_mirror (replicas)
 .param lrc    = 216.1u
@@ -37,13 +37,13 @@ XRc qc 0 0 rhigh w=1e-6 l={lrc} m=1 b=0
 * device under test
 Vk kk 0 1
 Bin vdd in I = v(kk)*i(Vam)
-xmir 0 in out vbnc rw_mirror
+xmir 0 in out vbnc g g rw_mirror
 Vout out 0 {vlow}
 
 * replica terminals
 Exa nxa 0 xmir.xa 0 1
 Exb nxb 0 xmir.xb 0 1
-Eg  ng  0 xmir.g 0 1
+Eg  ng  0 g 0 1
 Er  nr  0 xmir.r 0 1
 Ein nin 0 in 0 1
 Eout nout 0 out 0 1
@@ -104,7 +104,7 @@ let hmb3 = 1e3*(v(nout) - @n.xrmb3.nsg13_hv_nmos[vdss])
 echo "at 0.2 I0, vds - vdsat (mV): MA $&hma MB $&hmb MCA $&hmca MCB $&hmcb MP $&hmp"
 echo "at 0.2 I0, vds - vdsat (mV): MS $&hms MB2 $&hmb2 MNF $&hmnf MSR $&hmsr MB3 $&hmb3"
 let vin_lo = v(in)
-let g_lo = v(xmir.g)
+let g_lo = v(g)
 let r_lo = v(xmir.r)
 let xa_lo = v(xmir.xa)
 let xb_lo = v(xmir.xb)
@@ -124,7 +124,7 @@ let hmb3 = 1e3*(v(nout) - @n.xrmb3.nsg13_hv_nmos[vdss])
 echo "at 1.8 I0, vds - vdsat (mV): MA $&hma MB $&hmb MCA $&hmca MCB $&hmcb MP $&hmp"
 echo "at 1.8 I0, vds - vdsat (mV): MS $&hms MB2 $&hmb2 MNF $&hmnf MSR $&hmsr MB3 $&hmb3"
 let vin_hi = v(in)
-let g_hi = v(xmir.g)
+let g_hi = v(g)
 let r_hi = v(xmir.r)
 let xa_hi = v(xmir.xa)
 let xb_hi = v(xmir.xb)

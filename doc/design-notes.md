@@ -54,7 +54,7 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   be caught. Cause: the phase was wrapped instead of unwrapped from its low-frequency value. Fix:
   benches/loopgain.inc unwraps the phase (cph) from its value at 1 Hz, prints the margin without
   folding, and stops the deck on a loop whose low-frequency gain is not positive or never crosses 1;
-  all seven loops are read by Tian's method through one probe, + on the driving port, in a bench-side
+  every loop is read by Tian's method through one probe, + on the driving port, in a bench-side
   wrapper (benches/loops_wrap.sp). Known-answer decks of +20 and -20 deg read within 1 deg
   (tests/test_loops.py); the TIA without CC reads -24.4 deg at typ.
 
@@ -104,8 +104,19 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   in runs to 2 V and N with it; on a y step o6 dips 40 % in 0.3 us and the mirror lags and rings. An
   ideal mirror with 100 ns lag reads 0 %. Tried: a diode MD from in to g, off in use (kept: 9.7 / 0 /
   11.4 % FS); MCC 5u to 40u, 1 pF on r, more of I6 through MP (MS 20u, 40u, which cost MCB its headroom),
-  MSR 6.4u: 12.5 to 16 % at fast_hot. No fix yet: the row stays on signoff/pending. A path that
-  discharges g only in transients, or a split that bypasses MS, is the next thing to try.
+  MSR 6.4u: 12.5 to 16 % at fast_hot. No fix yet: the row stays on signoff/pending.
+- **Overrange, the mirror's drive.** Waves of the overrange run at typ (drawn cells extracted) put the
+  worst wrong sign at two events: the step from x = +FS to -FS at y = +50 % FS, where in rises to 1.36 V
+  and MP's gate r, a high-impedance node fed by 20 nA, rides up with it on MP's gate-source capacitance,
+  so g is charged late and overshoots by 12 mV; and the y step from +2FS to -2FS, where I6 dips for
+  0.3 us and g, discharged only by MS's share of I6, lags and rings back. Variants, each an edit of the
+  extracted mirror in a copy of the typ deck of `signoff sim signoff/rhowatt.toml overrange --corner typ`
+  run by ngspice (wrong sign against 12.1 % FS): 1 pF or 3 pF from r to vss 9.9 and 9.7 (recovery 8.1 us
+  with 3 pF); MD 10u wide 9.3; MSR, MB3 and MNF four times wider 8.4; a PMOS diode from in to g (10u or
+  40u) 9.8 and 10.6, 8.7 with the wider MSR; MS and MB2 at 32u, with MP doubled or not, 13.0 to 15.7;
+  MCC removed 20.5. None reaches 5 % FS. The limit is the drive of g itself (about 6 pF of pair gate
+  charged by a share of I6), so a mirror whose gate drive has a bias current of its own is the next
+  design, not a resize.
 - **Wire loads on a drawn mirror.** A drawn cell must list its wells for benches/wires.sp;
   scripts/wireload.py stops when one is missing, so a new layout cannot silently lose its well diodes.
 

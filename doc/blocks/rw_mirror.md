@@ -1,6 +1,6 @@
 # rw_mirror: regulated NMOS 1:1 subtraction mirror
 
-Ports (contract order): `vss in out vbnc`. Schematic cells/rw_mirror.sch; layout layout/rw_mirror.py
+Ports (contract order): `vss in out vbnc g gd`. Schematic cells/rw_mirror.sch; layout layout/rw_mirror.py
 (doc/layout-rw_mirror.png), signed off alone by signoff/rw_mirror.toml; the channel simulates its
 extraction.
 
@@ -14,6 +14,10 @@ cascodes MCA, MCB have theirs on in. MP, a PMOS whose gate r sits one NMOS VGS b
 feeds g from in, so in stays one PMOS VSG above r: the PMOS threshold offsets the cascodes' NMOS
 threshold, and xa = xb sits at 0.26-0.35 V at every corner. The currents that MP and MNF take from in
 (through the diode MS and the sink MSR) are copied back to out by MB2 and MB3, so out carries I6.
+The pair's gate g and its drive gd (MP's drain, MS, MCC, MD and the copies' gates) leave the cell as a
+port pair that the top level joins, so the loops bench opens the loop in, MP, gd, g, MA, MCA there
+(pm_mir_deg 73.3 deg, 15.1 dB at low frequency, unity gain at 333 kHz, `signoff sim
+signoff/rhowatt.toml loops --corner typ`).
 
 The table gives each device and the reason for its size.
 
@@ -51,8 +55,6 @@ nothing. The cell is 4912 um2.
 
 ## 3. Open
 
-- On large steps the mirror lags and rings: the channel's overrange_sign reads 9.7% FS at typ and
-  11.4% at fast_hot (limit 5; signoff/pending). g is fed only through MS's share of I6.
-- The internal loop (in, MP and MCC, g, MA, MCA) read about 70 deg on a scratch copy; the loops bench
-  cannot reach it (signoff/pending).
+- On large steps the mirror lags and rings: the channel's overrange_sign reads 12.1% FS at typ and
+  11.2% at fast_hot (limit 5; signoff/pending). g is fed only through MS's share of I6.
 - No mismatch run of the cell alone; the channel's feedthrough rows cover it.
