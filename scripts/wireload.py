@@ -97,6 +97,7 @@ def main():
         "* Drawn cells (their extraction carries their wiring): " + (" ".join(sorted(drawn)) or "none"),
     ]
     top_terms = {}
+    net_cells = {}
     for inst, cell, nets in top:
         ports, devs = cells[cell]
         inner = {}
@@ -117,6 +118,7 @@ def main():
                 outer = portmap[net]
                 if outer not in GLOBAL:
                     top_terms[outer] = top_terms.get(outer, 0) + count
+                    net_cells.setdefault(outer, set()).add(inst)
                 continue
             if net in GLOBAL or cell in drawn:
                 continue
@@ -143,7 +145,12 @@ def main():
             lines.append(f"Xnw_{inst}_{net} {node} 0 ddnwpsub w={side:.2f}u l={side:.2f}u"
                          f"  $ {len(areas)} devices, {area:.0f} um2")
     lines.append("* ---- nets between blocks (the top level's pins by their bench names)")
+    drawn_inst = {inst for inst, cell, _ in top if cell in drawn}
     for net, count in sorted(top_terms.items()):
+        if len(net_cells[net]) == 1 and net_cells[net] <= drawn_inst:
+            # a drawn cell's port pair joined here: its wiring is in the extraction, the join a short strap
+            lines.append(f"* {net}: port pair of drawn {min(net_cells[net])}, no estimate")
+            continue
         c = NET_FF + ROUTE_FF + TERMINAL_FF * count
         node = net if net in top_pins else f"xdut.{net}"
         lines.append(f"Xw_top_{net} {node} 0 cparasitic c={c:g}f")

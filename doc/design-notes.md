@@ -117,6 +117,12 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   MCC removed 20.5. None reaches 5 % FS. The limit is the drive of g itself (about 6 pF of pair gate
   charged by a share of I6), so a mirror whose gate drive has a bias current of its own is the next
   design, not a resize.
+- **Wire estimate on a drawn port pair.** Once the mirror's g and gd became a port pair, the top-level
+  net joining them took the between-blocks estimate (55 fF), though its wiring is in the extraction;
+  the CI run of that tree read overrange_sign 14.7 % FS at typ and overrange_recovery 5.02 us at
+  slow_cold. Fix: scripts/wireload.py gives no estimate to a net on one drawn instance's ports only;
+  `signoff sim signoff/rhowatt.toml overrange` then reads 12.1 % FS and 4.15 us at typ, and 0 and
+  4.97 us at slow_cold, as before the split.
 - **Wire loads on a drawn mirror.** A drawn cell must list its wells for benches/wires.sp;
   scripts/wireload.py stops when one is missing, so a new layout cannot silently lose its well diodes.
 
