@@ -16,8 +16,8 @@ threshold, and xa = xb sits at 0.26-0.35 V at every corner. The currents that MP
 (through the diode MS and the sink MSR) are copied back to out by MB2 and MB3, so out carries I6.
 The pair's gate g and its drive gd (MP's drain, MS, MCC, MD and the copies' gates) leave the cell as a
 port pair that the top level joins, so the loops bench opens the loop in, MP, gd, g, MA, MCA there
-(pm_mir_deg 73.3 deg, 15.1 dB at low frequency, unity gain at 333 kHz, `signoff sim
-signoff/rhowatt.toml loops --corner typ`).
+(pm_mir_deg 72.9 / 72.0 / 74.6 deg at typ / slow_cold / fast_hot, 15.1 dB at low frequency,
+unity gain at 338 / 291 / 403 kHz, from the loops bench of the CI run of commit 30751f3).
 
 The table gives each device and the reason for its size.
 
