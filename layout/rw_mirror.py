@@ -331,7 +331,6 @@ for dev, net in ((follow, "vbnc"), (shift, "r")):
     riser(xc, yc, upper_y[net])
     upper_x[net].append(xc)
 
-
 # --------------------------------------------------------------------------------------------------
 # Copy row, upside down: MS (its own diode), MB2, MSR, MB3; gates on the upper gd bus, sources to the ring
 # --------------------------------------------------------------------------------------------------
