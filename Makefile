@@ -1,6 +1,7 @@
 # rhowatt: builds the cell netlists from the xschem schematics, runs the benches and the checks.
 #   make              netlists every leaf cell into build/spice (xschem; works with an empty HOME) and
 #                     writes benches/wires.sp, the estimated wire loads (scripts/wireload.py)
+#   make model        compiles the Verilog-A model (OpenVAF) into build/model/rhowatt.osdi
 #   make grid         runs the channel at the typical corner and prints its grid figures
 #   make blocks       runs every block bench (benches/blocks) at the three corners, outside signoff
 #   make layout       draws the layouts (layout/*.py, KLayout with the kit's PCells) into build/gds
@@ -17,14 +18,22 @@ CORNERS := typ slow_cold fast_hot
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 PYTHON ?= python3
 
-.PHONY: all netlists layout rules layout-png grid blocks test signoff check clean
-all: netlists benches/wires.sp
+.PHONY: all model netlists layout rules layout-png grid blocks test signoff check clean
+all: netlists benches/wires.sp model
 netlists: $(NETLISTS)
 
 # Estimated wire loads; a drawn cell keeps only its wells' diodes there.
 DRAWN := rw_core rw_mirror
 benches/wires.sp: scripts/wireload.py $(NETLISTS) rhowatt.spice Makefile
 	$(PYTHON) scripts/wireload.py $@ --drawn $(DRAWN)
+
+# Verilog-A model; its parameters come from model/characterise.py at each corner
+MODEL := build/model/rhowatt.osdi
+model: $(MODEL)
+
+$(MODEL): model/rhowatt.va
+	@mkdir -p build/model
+	openvaf model/rhowatt.va -o $@
 
 LAYOUTS := rw_core rw_mirror
 GDS := $(LAYOUTS:%=build/gds/%.gds)

@@ -48,5 +48,14 @@ echo "bw_i_khz = $&bwi"
 echo "bw_v_khz = $&bwv"
 echo "gain_i_lf = $&g_i"
 echo "gain_v_lf = $&g_v"
+
+* responses for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+let db_x_yp = ac1.g
+let db_x_yn = ac2.g
+let db_y_xp = ac3.g
+let db_y_xn = ac4.g
+wrdata ac.dat db_x_yp db_x_yn db_y_xp db_y_xn
 .endc
 .end

@@ -1,6 +1,7 @@
-* drift: gain drift from 27 C. A 3x3 grid (x at 0, +-80 mV; y at 0, +-160 mV) at the run's temperature,
-* then the same grid at 27 C in the same run (option temp); post script benches/fit.py drift fits k at
-* each and prints drift_pct = (k(T)/k(27 C) - 1)*100. Locked row gain_drift, at 0 and 85 C.
+drift: gain drift from 27 C
+* ================================================================================================
+* drift.sp: gain at the run's temperature and at 27 C
+* ================================================================================================
 .include frame.sp
 Vsup vdd 0 {vdd}
 Vpd pd 0 0

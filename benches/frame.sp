@@ -1,4 +1,6 @@
-* frame.sp: the rhowatt channel in its application, included by every top-level deck
+* ================================================================================================
+* frame.sp: the channel in its application
+* ================================================================================================
 .include ../rhowatt.spice
 .include application.sp
 xdut vdd 0 isp isn vsp vsn vref out pd rhowatt

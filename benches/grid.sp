@@ -1,6 +1,7 @@
-* grid: the channel's DC transfer over a 9x9 grid at +-80% of full scale (x +-80 mV, y +-160 mV)
-* Figures (post script benches/fit.py grid): nl_pct, gain_err_pct, k, a, b, c of the best-fit surface
-* k*x*y + a*x + b*y + c, read against the vref pin. Locked row: nonlinearity.
+grid: DC transfer over the 9x9 grid
+* ================================================================================================
+* grid.sp: DC transfer over the 9x9 grid
+* ================================================================================================
 .include frame.sp
 Vsup vdd 0 {vdd}
 Vpd pd 0 0

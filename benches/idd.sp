@@ -1,6 +1,7 @@
-* idd: mean supply current from a transient (an operating point can settle a wrong state silently),
-* through (0,0) and the four corners of the grid, (+-80 mV, +-160 mV); 60 us at each point, the mean of
-* its last 20 us. idd_ua is the highest. Locked row supply_current (typical corner).
+idd: supply current
+* ================================================================================================
+* idd.sp: mean supply current over five grid points
+* ================================================================================================
 .include frame.sp
 Vsup vdd 0 {vdd}
 Vpd pd 0 0

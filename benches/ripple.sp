@@ -1,6 +1,7 @@
-* ripple: supply rejection at 1 MHz. 50 mV amplitude of 1 MHz sine on vdd, at x = +80 mV, y = +160 mV
-* and at x = y = 0; err_pct is the largest deviation of out - vref from the same point without ripple (its
-* operating point), over 10 us after 5 us of settling, in % of the output full scale. Stretch row.
+ripple: supply rejection at 1 MHz
+* ================================================================================================
+* ripple.sp: output error under 50 mV of supply ripple
+* ================================================================================================
 .include frame.sp
 Vsup vdd 0 dc {vdd} sin({vdd} 0.05 1meg)
 Vpd pd 0 0

@@ -59,5 +59,13 @@ echo "vdd_us = $&vdd_us"
 echo "pd_us = $&pd_us"
 echo "pd_idd_ua = $&pd_idd"
 echo "pd_out_mv = $&pd_outmv"
+
+* record for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+let out_v = v(out)
+let vref_v = v(vref)
+let final_v = 0*time + op1.vfin
+wrdata wake.dat out_v vref_v final_v
 .endc
 .end

@@ -1,7 +1,7 @@
-* zero: zero-input feedthrough at (0,0), (+-FS,0), (0,+-FS); FS = 100 mV for x, 200 mV for y.
-* ft_pct is the signed output error (out - vref; ideally zero at these points) largest in magnitude, in %
-* of the output full scale, 300.8 mV. The locked row feedthrough_sigma takes its sigma over 30 mismatch
-* samples (before trim); the project row holds the nominal value within +-2% FS (review R9).
+zero: zero-input feedthrough
+* ================================================================================================
+* zero.sp: output at the five zero-product points
+* ================================================================================================
 .include frame.sp
 Vsup vdd 0 {vdd}
 Vpd pd 0 0

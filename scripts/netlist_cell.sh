@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
-# Netlists one leaf cell (cells/CELL.sch with its symbol cells/CELL.sym) into OUT as a .subckt whose
-# port order is the symbol's and whose parameters are the symbol's template defaults.
-# xschem writes a symbol's parameters on the .subckt line only when the cell is netlisted as a child,
-# so the cell is netlisted under a one-instance wrapper schematic and its .subckt block is kept.
+# ================================================================================================
+# netlist_cell.sh: one xschem leaf cell to a subcircuit
+# ================================================================================================
 # Usage: scripts/netlist_cell.sh CELL OUT
 set -euo pipefail
 cell=$1; out=$2
@@ -13,6 +12,8 @@ export HOME=${HOME:-$work}
 mkdir -p "$HOME/.xschem"
 [ -f "$root/cells/$cell.sch" ] || { echo "netlist_cell: cells/$cell.sch missing" >&2; exit 1; }
 [ -f "$root/cells/$cell.sym" ] || { echo "netlist_cell: cells/$cell.sym missing" >&2; exit 1; }
+# xschem writes the symbol's parameters on the .subckt line only for a child cell, so the cell is
+# netlisted under a one-instance wrapper and its .subckt block is kept.
 cat > "$work/wrap_$cell.sch" <<SCH
 v {xschem version=3.4.8RC file_version=1.3}
 G {}

@@ -1,10 +1,7 @@
 #!/usr/bin/env bash
-# Runs one block deck (benches/blocks/*.sp) at one corner, outside signoff, in its own run folder.
-# A block deck is in the form signoff runs (no models, temperature or cells of its own); this script
-# runs a copy of it with "header.inc" included after the title line: the kit's corner sections, the
-# corner's temperature and supply (.param vdd), and the netlists build/spice/CELL.spice of the cells
-# that the deck names on a comment line "* cells: CELL CELL ...". Prints the deck's output; the exit status
-# is non-zero when ngspice fails or prints an error.
+# ================================================================================================
+# run_block.sh: one block bench at one corner
+# ================================================================================================
 # Usage: scripts/run_block.sh DECK CORNER [RUNDIR]
 # CORNER: the lock's typ | slow_cold | fast_hot, or a crossing of the specification's ranges that no
 # corner names (outside CI): ss_hot (ss, 3.0 V, 85 C), ff_hot_low (ff, 3.0 V, 85 C), ff_cold (ff, 3.6 V,
