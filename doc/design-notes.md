@@ -123,6 +123,10 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   slow_cold. Fix: scripts/wireload.py gives no estimate to a net on one drawn instance's ports only;
   `signoff sim signoff/rhowatt.toml overrange` then reads 12.1 % FS and 4.15 us at typ, and 0 and
   4.97 us at slow_cold, as before the split.
+  That rule was a special case of a wrong general one, since every top-level net took the route
+  estimate, the undrawn GMs' loop port pairs (gia, gib, gva, gvb) too, which join no blocks. The rule now
+  routes only nets that join two or more blocks or reach a pin, and a single cell's port pair carries
+  its terminals alone (20 fF less on each GM loop pair).
 - **Wire loads on a drawn mirror.** A drawn cell must list its wells for benches/wires.sp;
   scripts/wireload.py stops when one is missing, so a new layout cannot silently lose its well diodes.
 

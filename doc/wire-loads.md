@@ -9,7 +9,9 @@ to vss, which follows the cap corner, of
 
     C = 2 fF + 3 fF per device terminal on the net (MOS drain, gate and source; each passive terminal)
 
-and a net that joins blocks 20 fF more for its route. Each PMOS well that is not on vdd gets one kit
+and a net that joins two or more blocks or reaches a pin 20 fF more for its route. A loop's port pair that
+the top level joins on one cell is wired inside that cell, so it carries its terminals only, and nothing
+at all on a drawn cell, whose extraction holds it. Each PMOS well that is not on vdd gets one kit
 ddnwpsub diode to vss, because neither the MOS model nor the extraction carries a floating well's
 junction to the substrate. An undrawn cell's well is sized from its devices with 1 um of well round the
 diffusion. A drawn cell loses its wiring lines, since its extracted netlist carries them, and keeps its
