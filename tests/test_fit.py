@@ -84,3 +84,23 @@ def test_nan_fails(tmp_path):
     p.write_text("v-sweep xin yin vo\n" + "0 0 0 nan\n" * 9)
     with pytest.raises(fit.FitError):
         fit.read_wrdata(str(p))
+
+
+def test_wrong_sign_gain_is_minus_200_percent():
+    f = fit.grid_figures(case("grid_wrongsign.dat"))
+    assert f["k"] == pytest.approx(-K, rel=1e-9)
+    assert f["gain_err_pct"] == pytest.approx(-200.0, rel=1e-9)
+    assert fit.drift_figures(case("grid_wrongsign.dat"), case("grid_pure.dat"))["drift_pct"] == \
+        pytest.approx(-200.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("at_t, at_27, drift", [("grid_gain103.dat", "grid_pure.dat", 3.0),
+                                                ("grid_pure.dat", "grid_gain103.dat", 100 * (1 / 1.03 - 1))])
+def test_drift_between_unequal_gains_in_both_orders(at_t, at_27, drift):
+    # the first file is the run's temperature, the second 27 C: drift = k_t / k_27 - 1
+    assert fit.drift_figures(case(at_t), case(at_27))["drift_pct"] == pytest.approx(drift, rel=1e-9)
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "fit.py"), "drift",
+                          os.path.join(CASES, at_t), os.path.join(CASES, at_27)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["drift_pct"]) == pytest.approx(drift, rel=1e-5)

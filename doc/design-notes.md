@@ -117,6 +117,20 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   MCC removed 20.5. None reaches 5 % FS. The limit is the drive of g itself (about 6 pF of pair gate
   charged by a share of I6), so a mirror whose gate drive has a bias current of its own is the next
   design, not a resize.
+- **Overrange, fifth set: where each corner's worst event is.** With the route estimate taken off the
+  GMs' loop port pairs (20 fF less on each), `signoff sim signoff/rhowatt.toml overrange` reads 16.6 % FS
+  at typ and 11.2 % FS at fast_hot, so the figure moves by 4 % FS with 20 fF on a node outside the
+  mirror. Waves of those runs (out, o6, mg and N written by a copy of each deck) put the worst event at
+  typ on the x step from +FS to -FS at y = +50 % FS (180 us): o6 rises to 1.35 V while g lags, out
+  overshoots to -566 mV and rings back to +50 mV. At fast_hot it is the y step from +2FS to -2FS at
+  x = -FS (200 us): I2 falls from 2 I0 to zero in 0.1 us, s3 rises before its loop answers, g5 follows
+  s3 through the diode M5, and I6 dips (o6 from 0.85 V to 0.64 V), which the mirror passes on to N.
+  Tried in copies of those decks, with ideal currents for the idea only: a keep-alive current into o6
+  and the same into N (0.1, 0.15, 0.25 and 0.5 I0) reads 11.3, 12.4, 0 and 0 % FS at typ but 15.3,
+  19.7 and 26.8 % FS at fast_hot for 0.25, 0.5 and 1 I0, since a faster mirror passes the dip more
+  faithfully; 5 pF from s3 to vdd reads 15.0 % FS and 20 pF breaks the s3 loop. The two corners ask
+  for opposite mirror speeds, so the next design must keep I6 steady on a y step (the s3 loop's answer
+  to a 2 I0 step of I2) as well as keep the mirror alive.
 - **Wire estimate on a drawn port pair.** Once the mirror's g and gd became a port pair, the top-level
   net joining them took the between-blocks estimate (55 fF), though its wiring is in the extraction;
   the CI run of that tree read overrange_sign 14.7 % FS at typ and overrange_recovery 5.02 us at

@@ -1,0 +1,447 @@
+# rhowatt: four-quadrant translinear power-sense multiplier
+
+rhowatt multiplies a charger's differential current sense x by its differential bus-voltage sense y and
+gives the instantaneous power as a single-ended voltage, out = vref + K*x*y with K = 15.04 1/V. It sits in
+the charger path of a battery power-management chip on IHP SG13G2 and uses the sg13_hv devices only, from
+the 3.3 V analog rail. Inside is a subthreshold MOS translinear multiplier with two overlapping PMOS
+loops. Every input carries the same bias I0 = vref/R0 = 1 uA, and I0 and the signal terms are subtracted
+at the output node, so that the output current is the product term alone. All resistors are rhigh, so
+the gain is a ratio of like resistors and follows no absolute value.
+
+## 1. Features
+
+- Four quadrants: the sign of out - vref follows the sign of the current, charge or discharge.
+- Full scale: x = +-100 mV, y = +-200 mV, out = 0.6 V +-300.8 mV into 2 pF.
+- Nonlinearity 0.12 to 0.14 % FS over a 9x9 grid at +-80 % FS, on extracted core and mirror.
+- Bandwidth 799 kHz (current sense) and 411 kHz (voltage sense) at the slow, cold, 3.0 V corner.
+- 51.5 uA at typical, under 5 nA in power-down.
+- Translinear core and output mirror drawn in common centroid, DRC and LVS clean.
+- A Verilog-A model (OpenVAF) whose parameters come from block simulations at the same corner.
+
+## 2. Pins
+
+The channel has nine pins; the table gives their function and level.
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | analog rail, 3.0 to 3.6 V |
+| vss | supply | ground |
+| isp, isn | input | current sense, x = v(isp) - v(isn), +-100 mV full scale, common mode 0.4 V |
+| vsp, vsn | input | bus-voltage sense, y = v(vsp) - v(vsn), +-200 mV full scale, common mode 0.4 V |
+| vref | input | 0.6 V reference; sets I0 and the output's zero |
+| out | output | vref + K*x*y, read against vref, into 2 pF |
+| pd | input | power-down, active high, 3.3 V CMOS level |
+
+The sense inputs drive MOS gates only, so the source impedances of the application (1 kohm a pin on the
+current sense, 20 kohm on the voltage sense, 1 kohm on vref) carry no DC current. In power-down every
+bias line is off and out is pulled to vss.
+
+## 3. Operating conditions
+
+The channel is specified at three corners of process, supply and temperature, and checked once at the
+crossings of its ranges (doc/crossings.md). The table gives the corners.
+
+| corner | MOS | vdd (V) | temperature (C) | rhigh, MIM |
+|---|---|---|---|---|
+| typ | tt | 3.3 | 27 | typical |
+| slow_cold | ss | 3.0 | 0 | wcs |
+| fast_hot | ff | 3.6 | 85 | bcs |
+
+I0 follows rhigh, so it is 1.00 uA at typ, 0.75 uA at slow_cold and 1.53 uA at fast_hot, and every
+current in the channel scales with it. K does not.
+
+## 4. Characteristics
+
+Each figure below comes from the whole sign-off run `signoff run signoff/rhowatt.toml` of the CI run of
+commit 30751f3, which simulates the drawn core and mirror from their extraction and the other three
+blocks as schematic transistors with estimated wire loads (section 11.2). The model rows come from the
+model, as their source column says. A row is held at every corner unless its corners are named.
+
+| row | limit | typ | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| nonlinearity, grid.nl_pct (% FS) | <= 2 | 0.123 | 0.137 | 0.120 | extracted core and mirror |
+| feedthrough sigma, zero.ft_pct, 30 samples (% FS) | <= 8 | 6.37 | 7.12 | not run | extracted; slow_cold is a project row |
+| feedthrough, nominal (% FS) | +-2 | -0.35 | -0.19 | -1.02 | extracted |
+| gain error against K (%) | +-5 | -0.32 | -0.31 | -0.78 | extracted |
+| gain drift from 27 C at 0 / 85 C (%) | +-3 | -0.06 / -0.02 | -0.07 / 0.08 | -0.03 / -0.33 | extracted |
+| bandwidth from x, ac.bw_i_khz (kHz) | >= 200 | 936 | 799 | 1056 | extracted |
+| bandwidth from y, ac.bw_v_khz (kHz) | >= 200 | 457 | 411 | 505 | extracted |
+| supply current, idd.idd_ua (uA) | <= 80 at typ | 51.5 | | | extracted |
+| phase margin, I0 loop (deg) | >= 45 | 86.9 | 86.0 | 88.1 | extracted |
+| phase margin, TIA loop (deg) | >= 45 | 75.2 | 83.9 | 62.5 | extracted |
+| phase margin, FVF loops (deg) | >= 45 | 69.9 | 69.4 | 71.3 | extracted |
+| phase margin, every loop (deg) | >= 45 | 69.9 | 69.4 | 62.5 | extracted |
+| start-up from pd release (us) | <= 100 | 5.7 | 5.5 | 6.8 | extracted |
+| start-up from a 10 us supply ramp (us) | <= 100 | 11.9 | 13.8 | 12.5 | extracted |
+| power-down supply current (nA) | <= 500 | 1.6 | 0.65 | 5.0 | extracted |
+| overrange, opposite sign (% FS) | <= 5 | 12.1 | 0 | 11.2 | extracted; unmet |
+| overrange, recovery to 1 % FS (us) | <= 5 | 4.15 | 4.97 | 3.29 | extracted |
+| supply ripple, 50 mV at 1 MHz (% FS) | <= 0.5, stretch | 13.2 | 16.2 | 7.6 | extracted; unmet, gates nothing |
+| THD, sine on x, y at +-FS (%) | <= 1 | | | | model |
+| THD, sine on y, x at +-FS (%) | <= 1 | | | | model |
+| model against transistors, 9x9 grid (% FS) | <= 0.5 | | | | model and extracted |
+
+The overrange row is open (section 12). The model rows are given in section 10.
+
+## 5. Typical curves
+
+The curves below are drawn by `python3 doc/plots.py` from fresh runs at typ (`make plots`), each from
+the bench that its caption names.
+
+![Transfer over the 9x9 grid](transfer.png)
+
+![Residual from the best-fit surface](residual.png)
+
+![Frequency response from each input](response.png)
+
+![Start-up from power-down and from the supply ramp](startup.png)
+
+## 6. Theory of operation
+
+### 6.1 Scaling
+
+The transconductors turn each sense voltage into a signal current, i1 = x/R1 and i2 = y/R2, with
+R1 = 125 k and R2 = 250 k, so full scale on either input is 0.8 I0. The I0 generator holds vref across
+R0 = 600 k. The transimpedance stage closes Rf = 470 k from the summing node N to out. Full scale at the
+output is Rf*(0.8 I0)^2/I0 = 300.8 mV.
+
+### 6.2 The translinear loops
+
+A PMOS in weak inversion with its bulk on its own source carries I = IS*exp(VSG/(n*VT)), where IS holds
+W/L and the threshold. The core has two loops of such devices, each with two devices clockwise and two
+counter-clockwise. Loop A runs s1, M1, g1, M3, s3, M2, g2, M4 and back to s1, so VSG1 + VSG2 =
+VSG3 + VSG4, and with equal devices
+
+    I1*I2 = I3*I4,   so   I4 = I1*I2/I3.
+
+Loop B shares M1 and M3 and closes through M5 and M6, so I6 = I1*I5/I3. The inputs are I1 = I0 - i1,
+I2 = I0 + i2 and I3 = I5 = I0, which gives
+
+    I4 = I0 - i1 + i2 - i1*i2/I0,    I6 = I0 - i1.
+
+### 6.3 Subtraction of I0 and the signal terms
+
+N collects I4 and a copy I0' of the bias, and the mirror and GM_V's second output take I6 and
+I2' = I0 + i2 from it:
+
+    Iout = I4 + I0' - I6 - I2' = -i1*i2/I0.
+
+The transimpedance stage holds N at vref and gives out = vref - Rf*Iout, so
+
+    out - vref = Rf*i1*i2/I0 = (R0*Rf/(R1*R2*vref))*x*y = K*x*y,   K = 15.04 1/V.
+
+K is a ratio of four rhigh resistors and vref. The bias I0 cancels, so the output does not follow the
+absolute value of rhigh, and every error that leaves a term of I0 or of a single input at N shows up as
+offset or feedthrough, not as gain.
+
+## 7. Blocks
+
+Each block is one leaf cell in cells/ (xschem), with the reason for each size beside its device. Ports
+are in doc/interfaces.md. The block benches in benches/blocks/ run a cell alone at any corner
+(`scripts/run_block.sh benches/blocks/CELL.sp CORNER`); the figures quoted in this section are from those
+runs at typ, slow_cold and fast_hot unless a run is named.
+
+### 7.1 I0 generator (rw_i0gen)
+
+A symmetrical OTA compares the top of R0 with vref and drives the gate line vbp of the pass device, the
+PMOS precision unit (w=4u l=8u) under its vbpc cascode, so I0 = vref/R0 and every vbp unit in the channel
+carries I0. A 2 pF MIM capacitor from vbp to vdd is the dominant pole and holds vbp to vdd under supply
+steps. One branch of I0 each makes vbn, vbnc and vbpc. Rc = 0.533 R0 sets vbnc so that every unit sink's
+lower drain sits at 0.32 V, and Rp = 0.917 R0 sets vbpc so that every PMOS unit sits at VSD 0.55 V.
+
+I3, I5 and I0' are copies of a shunt line, a replica of four GM sides (eight vbp units less four vbn
+units into eight GM shunt units). They carry the GMs' own bias error, so the vbn line's error cancels in
+the offset and in both slopes (section 8.3). A detector on vbn and vbnc releases two injectors on vbp and
+vbpc while no I0 flows; start-up is armed only while pd is low. The table gives the block's figures.
+
+| figure (rw_i0gen.sp) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| I0 (uA) | 0.9997 | 0.7523 | 1.5234 |
+| I3, I5 error / I0' error (%) | 0.018 / 0.078 | 0.005 / 0.042 | 0.156 / 0.294 |
+| I0 loop phase margin (deg), crossover (kHz) | 86.2, 183 | 85.3, 186 | 87.5, 158 |
+| supply, on (uA) | 16.4 | 12.4 | 24.9 |
+| I0 within 1 % from the ramp's start / pd release (us) | 10.8 / 5.1 | 11.6 / 5.4 | 10.5 / 5.4 |
+
+### 7.2 Transconductors (rw_gm, GM_I and GM_V)
+
+Two flipped-voltage followers, one per input, have their source nodes joined by R (R1 or R2, rhigh of
+length lr). The PMOS input device of each side carries a fixed I0 sink, so its source follows its gate,
+and a 2 I0 PMOS source above that node leaves the rest to the NMOS shunt, which then carries I0 - i on
+the inp side and I0 + i on the inn side. The outputs are cascoded copies of the shunts (op: I0 - i; on,
+on2: I0 + i), and the shunt is cascoded itself so that its lower drain sits at the copies' level. In the
+channel GM_I gives I1 and GM_V gives I2 and I2'. The table gives the figures (GM_I / GM_V where they
+differ).
+
+| figure (rw_gm.sp) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| gain error against R (%) | -0.30 / -0.22 | -0.22 / -0.16 | -0.89 / -0.65 |
+| residual over +-0.8 FS (% FS) | 0.007 / 0.006 | 0.004 / 0.003 | 0.054 / 0.053 |
+| FVF loop gain, u = +-1, side at 0.2 I0 (dB) | 52.6 / 57.2 | 57.0 / 62.2 | 35.0 / 37.9 |
+| FVF phase margin, least (deg) | 70.9 | 70.5 | 72.4 |
+| output -3 dB, least (MHz) | 0.55 | 0.53 | 0.55 |
+| supply per cell (uA) | 4.0 | 3.0 | 6.1 |
+
+The plan's budgets of 40 dB FVF loop gain and a 2 MHz GM pole are missed (section 12); the channel's
+bandwidth rows hold with twice their margin at slow_cold.
+
+### 7.3 Translinear core (rw_core)
+
+Loop devices M1 to M6 are 40 units each of w=30u l=0.5u ng=2 (W/L 2400 a device). That keeps the core's
+inversion level at fast_hot low enough for the grid and THD budgets (section 8.1), averages the kit's
+per-instance dL, and gives the layout its units. Well s1 holds M1, M4 and M6 and well s3 holds M3, M2 and
+M5; every PMOS has its bulk on its own source. s3 is held by a flipped-voltage-follower shunt MN whose
+gate s3g is joined to d3, so M3 carries exactly I3. The s3 loop is compensated by CC (MIM, 25u square)
+in series with RZ (rhigh, 150 k), a zero near 1 MHz.
+
+A diode's VSD is its VSG, only 0.2 to 0.3 V at fast_hot, so the diodes M1, M2 and M5 cannot be
+cascoded. Each partner is cascoded instead, so that its VSD copies the diode's. A shift device MSj in
+its own well sits under each diode and carries its current, and the sink pulls from its drain; the
+partner's cascode, of the same size, has its gate on that drain. Loop, shift and cascode devices follow
+the same log law, so VSD3 = VSD1, VSD4 = VSD2 and VSD6 = VSD5 at every grid point, and the drain-voltage
+terms leave no residual through DIBL. The table gives the bare core's figures with ideal input currents.
+
+| figure (rw_core.sp) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| residual of the best-fit surface (% of 0.64 I0) | 0.148 | 0.143 | 0.126 |
+| k*I0 (ideal -1) | -1.0011 | -1.0003 | -1.0035 |
+| s3 loop phase margin (deg) | 74.3 | 79.6 | 65.8 |
+| d3, least (V) | 1.018 | 1.023 | 1.054 |
+| ML + M1, two stacked VSGs (V) | 1.13 | 1.29 | 0.90 |
+| -3 dB from I1 / I2 at 0.36 I0 (kHz) | 1252 / 423 | 1041 / 351 | 1527 / 524 |
+| supply at zero input (uA) | 8.0 | 6.0 | 12.2 |
+
+The extracted core holds the row core_nonlinearity (at most 0.9 % of 0.64 I0) in its own configuration
+signoff/rw_core.toml. In power-down MQ1, MQ2 and MQ5 pull the loop gates to vdd and MQ3 pulls d3 to vss.
+
+### 7.4 Subtraction mirror (rw_mirror)
+
+in takes I6 from the core and out sinks the same current from N at 0.6 V. The lowest level of out is
+taken as 0.58 V (vref less the TIA's offset and a margin). Below that a plain cascoded mirror cannot keep
+100 mV of VDS - VDSAT on both its output device and the cascode at 85 C, so the matched pair MA, MB
+(64u/10.5u, 672 um2 each) has its gates on a node g of its own and the cascodes MCA, MCB have theirs on
+in. A PMOS follower MP feeds g from in, so in stays one PMOS VSG above a node one NMOS VGS below vbnc, and
+the PMOS threshold offsets the cascodes' NMOS threshold. The currents that MP and its follower take from
+in are copied back to out by MB2 and MB3. MCC (a PMOS in accumulation, about 0.2 pF) carries fast edges
+from in to g, and the diode MD clamps g on an overdrive edge. The table gives the figures of the drawn
+mirror (`signoff run signoff/rw_mirror.toml`).
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| ratio error over 0.2 to 1.8 I0, out at 0.58 V (%) | 0.014 | 0.015 | 0.028 |
+| least VDS - VDSAT over the same range (mV) | 145 | 154 | 119 |
+| in, highest (V) | 0.946 | 1.015 | 0.851 |
+| inner loop phase margin (deg), loops bench | 72.9 | 72.0 | 74.6 |
+
+### 7.5 Transimpedance stage (rw_tia)
+
+A two-stage Miller op-amp has a PMOS input pair (40u/1u) on a 4 I0 tail, an NMOS mirror load and an NMOS
+common-source second stage on a cascoded 10 I0 load. CC (MIM, about 0.8 pF) in series with RZ (rhigh,
+about 5/gm2) places a left-half-plane zero near the loop's crossover. Rf = 470 k (rhigh) with Cf (MIM,
+about 0.18 pF) closes the loop from N to out. In power-down MSO pulls out to vss and MSD turns the second
+stage off. The table gives the figures with 0.5 pF on n.
+
+| figure (rw_tia.sp) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| transresistance (k) | 469.9 | 624.7 | 307.9 |
+| residual over +-FS (% FS) | 0.0003 | 0.0002 | 0.0004 |
+| systematic input offset (mV) | -0.20 | -0.15 | -0.32 |
+| closed-loop -3 dB (kHz) | 2080 | 1423 | 3412 |
+| loop gain (dB) / phase margin (deg) | 90.8 / 61.0 | 91.7 / 68.7 | 89.0 / 50.1 |
+| linear output range (V) | 0.08 to 1.12 | 0.00 to 1.29 | 0.26 to 0.94 |
+| supply (uA) | 14.0 | 10.5 | 21.4 |
+
+## 8. Error budget and mismatch
+
+The budget was worked before sizing from the e^(-dVth/(n*VT)) and (L - dL)/(L + dL) terms of each
+matched pair. `python3 doc/budget.py` prints every figure of this section that is arithmetic, with the
+kit's matching figures in the script. FS is 300.8 mV; an error current of one I0 at N is 156.25 % FS, and
+a relative slope error at one input's full scale is 125 % FS per unit.
+
+### 8.1 Loop A's inversion term
+
+At any inversion level a loop device's VSG departs from the exponential by about n*VT*sqrt(IC). Loop B
+(I5 = I3) stays exact, and loop A gains epsA = -sqrt(IC0)*(sqrt(1 + u) - 1)*(sqrt(1 + v) - 1), where
+u and v are the inputs as fractions of I0. The table gives this term alone on the grid and at the THD
+row's points (doc/budget.py).
+
+| IC0 | grid residual (% FS) | THD (%) |
+|---|---|---|
+| 0.03 | 1.98 | 1.76 |
+| 0.01 | 1.14 | 0.99 |
+| 0.005 | 0.81 | 0.69 |
+| 0.003 | 0.63 | 0.53 |
+| 0.002 | 0.51 | 0.43 |
+
+The systematic budget gives the inversion 0.7 % FS on the grid and 0.5 % THD, so IC0 must stay near
+0.003 or below at fast_hot. The bare core with 40 units reads 0.126 % of 0.64 I0 there (section 7.3).
+
+### 8.2 Mismatch at the five zero-input points
+
+With a GM's bias error b (its shunt carries (1 + b)*I0 + i), the copy errors e, the mirror's error em,
+the GM input pairs' offsets Vos1 and Vos2 and the loop errors epsA and epsB, the output error in % FS at
+the five zero-product points is
+
+    (0,0)      E0 = 156*(epsA - epsB - em + (e2 - e2') + (e0' - e5))
+    (+-FS,0)   E0 +- [125*(epsA - epsB - em + e2 + b2 - e5) + 0.5*Vos2/mV]
+    (0,+-FS)   E0 +- [125*(epsA + e1 + b1 - e3 + e2 - e2') + 1.0*Vos1/mV]
+
+plus the TIA's input offset, 0.33 % FS per mV, at every point. Each loop error is the sum of its four
+devices' terms, epsA = sum of +-(dVth_j/(n*VT) + dL_j/L_j) around the loop, and each block term is the
+sum of its devices' current errors, so a device shared by two terms is counted once with its combined
+weight. A device's current error at fixed gate voltage has
+
+    sigma = sqrt((gm/Id * A_VT/sqrt(W*L))^2 + (A_B/sqrt(W*L))^2 + ((3 nm/L)^2 + (3 nm/W)^2)/N)
+
+with A_VT = 4.5 / 7 mV*um (PMOS / NMOS), A_B = 0.4 / 0.5 %*um, N separate instances and gm/Id from the
+typical operating point. The first cut read 16.3 % FS at typ, because its I3, I5 and I0' were plain
+copies on the vbn and vbp lines and the vbn line's own error entered the offset and the x slope with a
+weight of 406 % FS per unit. The shunt line of section 7.1 removes that weight by construction. The table
+gives each matched pair, its area and its sigma.
+
+| matched pair | size | area per device (um2) | sigma(dVth) (mV) | sigma(dI/I) (%) |
+|---|---|---|---|---|
+| loop devices M1 to M6 | 40 units w30 l0.5 | 600 | 0.18 | 0.47 |
+| mirror MA, MB | w64 l10.5 | 672 | 0.27 | 0.44 |
+| vbp units (pass device, GM sources) | w4 l8 | 32 | 0.80 | 0.42 |
+| vbn units (GM sinks) | w4 l16 | 64 | 0.88 | 0.55 |
+| shunt-line copies (I3, I5, I0') | 2 units w8 l12 | 192 | 0.51 | 0.47 |
+| shunt-line diode | 8 units w8 l12 | 768 | 0.25 | 0.23 |
+| I0' mirror | 4 units w4 l8 | 128 | 0.40 | 0.21 |
+| GM shunt and copies | w8 l12 | 96 | 0.71 | 0.66 |
+| GM input pair | w10 l4 | 40 | 0.71 | 0.72 |
+| TIA input pair | w40 l1 | 40 | 0.71 | 1.39 |
+| TIA load | 2 units w4 l4 a side | 32 | 1.24 | 1.24 |
+
+Each group's share of each point's sigma at typ is given in the next table (% FS).
+
+| point | loop devices | GM biases and copies | I0 copies and shunt line | mirror | input pairs and TIA | total |
+|---|---|---|---|---|---|---|
+| (0,0) | 1.47 | 1.46 | 1.13 | 0.96 | 0.46 | 2.59 |
+| (+FS,0) | 2.64 | 2.60 | 1.68 | 1.73 | 0.69 | 4.47 |
+| (-FS,0) | 0.29 | 1.83 | 1.05 | 0.19 | 0.69 | 2.25 |
+| (0,+FS) | 2.29 | 3.02 | 1.40 | 0.96 | 1.12 | 4.30 |
+| (0,-FS) | 1.34 | 1.52 | 1.40 | 0.96 | 1.12 | 2.88 |
+
+The locked row takes the signed worst of the five points in each sample and then its sigma, which is
+1.13 to 1.16 times the worst point's sigma. doc/budget.py samples that statistic from the same linear
+forms (20000 draws, seed 1). The table compares it with the 30-sample runs of the zero bench in the
+sign-off run, with the drawn core and mirror extracted.
+
+| statistic (% FS) | typ | slow_cold | limit |
+|---|---|---|---|
+| budget, signed worst of five | 5.44 | 5.81 | design target 6.3 at slow_cold |
+| run, 30 fixed-seed samples | 6.37 | 7.12 | 8 |
+
+A 30-sample sigma scatters by about 13 %. The runs lie 17 % (typ) and 23 % (slow_cold) above the budget,
+so the budget is light by about the scatter, most likely in the extracted cells' own instances and in
+the mirror's copies MB2 and MB3, which it does not model.
+
+### 8.3 Systematic terms
+
+Each systematic term is budgeted twice, on the grid's residual (sum at most 1.5 % FS) and on THD at the
+THD row's points (sum at most 0.8 %), because a residual of the y^2, x*y^2, y^3 or x*y^3 shape has a THD
+of 1.07 to 1.48 times its grid residual. The table gives each term and its measured grid side.
+
+| term | grid (% FS) | THD (%) | measured, grid side (typ / slow_cold / fast_hot) |
+|---|---|---|---|
+| core inversion and drain voltages | 0.9 | 0.6 | 0.148 / 0.143 / 0.126 (rw_core.sp) |
+| GM_I | 0.15 | 0.05 | 0.007 / 0.004 / 0.054 (rw_gm.sp) |
+| GM_V | 0.15 | 0.05 | 0.006 / 0.003 / 0.053 (rw_gm.sp) |
+| mirror | 0.15 | 0.05 | ratio error 0.014 / 0.015 / 0.028 % (rw_mirror_low.sp) |
+| TIA | 0.05 | 0.02 | 0.0003 / 0.0002 / 0.0004 (rw_tia.sp) |
+| resistor voltage coefficient | 0.1 | 0.03 | inside the GM and TIA figures |
+| sum | 1.5 | 0.8 | channel 0.123 / 0.137 / 0.120 |
+
+The THD side is measured on the model and on the static-THD transistor deck (section 10).
+
+### 8.4 Poles
+
+A loop node loaded by two gates has its pole near IC*Ispec/(2*pi*n*VT*2L*(Cox'*L + 2*Cov)), which depends
+on the inversion level and L and not on W, so L = 0.5 um is the shortest length that the drain-voltage
+terms allow. The table gives each path's chain at slow_cold, its least currents.
+
+| pole at slow_cold | x path | y path | run |
+|---|---|---|---|
+| GM output, least over the input | 0.53 MHz | 0.72 MHz | rw_gm.sp |
+| loop gate node at 0.36 I0 | 4.31 MHz | 2.82 MHz | rw_core.sp |
+| core output at 0.36 I0 | 1.04 MHz | 0.35 MHz | rw_core.sp |
+| TIA closed loop, 0.5 pF on n | 1.42 MHz | 1.42 MHz | rw_tia.sp |
+| channel | 799 kHz | 411 kHz | signoff run, ac bench |
+
+The core's y output is slowest at its least currents, where I4 = 0.13 I0 charges the drains of 40 units.
+
+## 9. Layout
+
+The core and the mirror are drawn by KLayout Python scripts that place the kit's PCells one at a time
+(layout/rw_core.py, layout/rw_mirror.py; `make layout` writes build/gds/). Both pass DRC and LVS, and
+every channel bench simulates their extraction with capacitance. The pictures are redrawn by
+`make layout-png`.
+
+The core is 142.3 um by 172.1 um. Its two loop wells sit side by side, the s3 well mirrored about the
+middle, each with its three loop devices in four rows of 30 units and a dummy at each end. Each row is a
+palindrome of the three devices, shifted by one in the inner rows, so every device has its centroid at
+the well's centre. The gate tracks g1, g2 and g5 run through both wells to three verticals between them.
+The shift and cascode devices sit above the arrays, each in its own well.
+
+![rw_core layout](layout-rw_core.png)
+
+The mirror places MA and MB as ABBA with dummies inside a substrate guard ring, with the cascodes, the
+follower and the copies above.
+
+![rw_mirror layout](layout-rw_mirror.png)
+
+layout/kit_rules.py measures the kit's LU.b rule and the wide-line spacing rules of Metal1 to Metal5 and
+TopMetal2 on each drawn GDS (`make rules`).
+
+## 10. Behavioural model
+
+model/rhowatt.va is the channel's Verilog-A model, compiled by OpenVAF. It composes each block's static
+curve as characterised by model/characterise.py at the run's corner and the chain's poles as first-order
+lags on internal nodes.
+
+## 11. Verification
+
+### 11.1 Testbenches
+
+The channel's benches are plain ngspice decks in benches/ that include benches/frame.sp, the channel in
+its application. The table lists them with the rows they feed.
+
+| bench | what it runs | rows |
+|---|---|---|
+| grid.sp | DC over the 9x9 grid at +-80 % FS; benches/fit.py fits k*x*y + a*x + b*y + c | nonlinearity, gain_error |
+| zero.sp | operating points at (0,0), (+-FS,0) and (0,+-FS), 30 mismatch samples | feedthrough_sigma, feedthrough_nominal |
+| drift.sp | a 3x3 grid at the run's temperature and at 27 C in one run | gain_drift |
+| ac.sp | small-signal response from each input, the other at +-80 % FS | bandwidth_current, bandwidth_voltage |
+| idd.sp | mean supply current over five grid points in a transient | supply_current |
+| loops.sp | loop gain of every feedback loop, opened at its port pair (benches/loops_wrap.sp) | stability rows |
+| wake.sp | release of pd and a 10 us supply ramp | startup rows, power-down rows |
+| overrange.sp | either input to twice full scale and back | overrange_sign, overrange_recovery |
+| ripple.sp | 50 mV of 1 MHz ripple on vdd | supply_ripple_stretch |
+| blocks/rw_core.sp | the core with ideal input currents | core_nonlinearity |
+
+### 11.2 Wire loads
+
+A schematic block carries estimated wire loads (benches/wires.sp, written by scripts/wireload.py) and
+one kit ddnwpsub diode for each floating n-well. The rule and its comparison with the core's extraction
+are in doc/wire-loads.md.
+
+### 11.3 Crossings, review and design notes
+
+Each block's bench ran once at the crossings of the specification's ranges (doc/crossings.md). The
+findings of the plan's reviews are kept with their tests in doc/design_review.rst, and each design
+failure with its cause and fix in doc/design-notes.md.
+
+### 11.4 Planted faults
+
+Three faults are planted by signoff as patches on a copy of the project (tests/faults/), and each must
+fail its row. The table lists them.
+
+| fault | patch | must fail |
+|---|---|---|
+| the TIA's compensation capacitor dropped | rw_tia_no_cc.patch | stability_tia |
+| one core unit's gate wired to the wrong loop gate in the layout | rw_core_wrong_gate.patch | LVS of rw_core |
+| M4 cut to a quarter of its units | rw_core_m4_quarter.patch | a model row |
+
+## 12. Open items
+
+signoff/pending lists every figure not met yet, with its best figure and its run.
