@@ -20,9 +20,9 @@ C {ipin.sym} -400 -120 0 0 {name=p13 lab=pd}
 C {ipin.sym} -400 -80 0 0 {name=p14 lab=pdb}
 C {iopin.sym} -400 -40 0 0 {name=p15 lab=s3g}
 T {s3g: the shunt MN's gate, joined to i3 (d3) by the level above; the s3 loop breaks here} -400 0 0 0 0.2 0.2 {}
-T {rw_core: two overlapping PMOS translinear loops (thesis numbering).} -400 -680 0 0 0.3 0.3 {}
-T {Ports i1, i2, i5: drains of the shift devices MS1, MS2, MS5 under the diodes M1, M2, M5 (gates g1, g2, g5); i3 = d3, the drain of MC3.} -400 -650 0 0 0.2 0.2 {}
-T {Loop A: VSG1 + VSG2 = VSG3 + VSG4, I4 = I1*I2/I3.  Loop B: VSG1 + VSG5 = VSG3 + VSG6, I6 = I1*I5/I3.} -400 -630 0 0 0.2 0.2 {}
+T {============================================================
+rw_core.sch: PMOS translinear core, two overlapping loops
+============================================================} -400 -680 0 0 0.3 0.3 {}
 T {vbpc, vbn, vbnc: not used in this cell; kept for the bias bus (contract ports).} -400 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=ML l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -470 0 0 {name=l13 lab=s1}

@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {rw_gm: flipped-voltage-follower, source-degenerated V-to-I transconductor (rhowatt GM_I and GM_V)} -1400 -1500 0 0 0.5 0.5 {}
-T {Per side: PMOS input (source = well = X) over an I0 unit sink; 2*I0 PMOS source (two vbp units under two vbpc units) into X;} -1400 -1440 0 0 0.3 0.3 {}
-T {NMOS shunt from X (cascode on vbnc) carrying I0 -+ i, its gate on the input's drain (FVF loop). R = rhigh l=lr between xa and xb.} -1400 -1410 0 0 0.3 0.3 {}
-T {op copies the inp-side shunt (I0 - i); on, on2 copy the inn-side shunt (I0 + i); i = (inp - inn)/R. Copies cascoded on vbnc: every lower drain at 0.31-0.44 V.} -1400 -1380 0 0 0.3 0.3 {}
-T {da/ga, db/gb: each FVF loop leaves the cell as a port pair (input drain, shunt gate) that the level above joins.} -1400 -1350 0 0 0.3 0.3 {}
+T {============================================================
+rw_gm.sch: flipped-voltage-follower transconductor, GM_I and GM_V
+============================================================} -1400 -1500 0 0 0.3 0.3 {}
 C {iopin.sym} -1380 -1280 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1380 -1250 0 0 {name=p2 lab=vss}
 C {ipin.sym} -1380 -1220 0 0 {name=p3 lab=inp}

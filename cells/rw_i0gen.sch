@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {rw_i0gen: I0 = vref/R0 = 1 uA (OTA + PMOS pass unit), I0 copies, bias lines vbp vbpc vbn vbnc, start-up, pd buffer} 0 -420 0 0 0.4 0.4 {}
-T {Contract units (doc/interfaces.md): PMOS 4/8 on vbp, PMOS 2/1 on vbpc, NMOS 4/16 on vbn, NMOS 1/1 on vbnc; each carries I0.} 0 -380 0 0 0.25 0.25 {}
+T {============================================================
+rw_i0gen.sch: I0 generator, bias lines, start-up and pd buffer
+============================================================} 0 -420 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -260 0 0 {name=p2 lab=vss}
 C {ipin.sym} 0 -220 0 0 {name=p3 lab=vref}

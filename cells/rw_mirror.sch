@@ -10,8 +10,9 @@ C {iopin.sym} -300 -120 0 0 {name=p3 lab=out}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vbnc}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=g}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=gd}
-T {rw_mirror: 1:1 NMOS mirror, sinks I6 from N with out down to 0.58 V} -300 -400 0 0 0.3 0.3 {}
-T {MP feeds gd from in and MS holds it, so in sits above it. The cascode gates are on in, and MB2, MB3 return the MS and MSR currents to out.} -300 -370 0 0 0.2 0.2 {}
+T {============================================================
+rw_mirror.sch: regulated NMOS subtraction mirror
+============================================================} -300 -400 0 0 0.3 0.3 {}
 T {g (MA and MB gates) and gd (their drive) are a port pair that the top level joins, so the loop can be opened.} -300 -345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 60 0 0 {name=MA l=10.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 0 {name=l5 lab=xa}

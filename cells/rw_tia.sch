@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {rw_tia: transimpedance output stage. Two-stage Miller op-amp (PMOS input pair, NMOS mirror, NMOS common-source second stage);} 0 -460 0 0 0.35 0.35 {}
-T {Rf = 470k rhigh and Cf from n to out; (+) input ref (vref, 0.6 V), (-) input n (summing node N): out = vref - Rf*Iout, Iout the current into n.} 0 -425 0 0 0.25 0.25 {}
-T {Bias: contract units on vbp/vbpc (each carries I0). pd high: out and the driver gate pulled to vss; bias lines are pulled off by rw_i0gen. pdb is a contract port, not used inside.} 0 -400 0 0 0.25 0.25 {}
+T {============================================================
+rw_tia.sch: transimpedance output stage, two-stage Miller op-amp
+============================================================} 0 -460 0 0 0.3 0.3 {}
 T {lbd (the second stage's drain) and out leave the cell as a port pair that the level above joins; the loops bench breaks the loop there.} 0 -375 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
