@@ -8,6 +8,7 @@
 #   make rules        the kit's LU.b and wide-metal spacing rules on every drawn GDS (layout/kit_rules.py)
 #   make layout-png   redraws the committed layout pictures doc/layout-CELL.png
 #   make test         the tests of the project's own scripts (pytest)
+#   make plots        runs grid, ac and wake at typ and draws the datasheet curves doc/plot-*.png
 #   make check        the test command of CI: test, rules, then `signoff run` on each configuration in
 #                     signoff/, then prints signoff/pending
 CELLS := rw_gm rw_i0gen rw_core rw_mirror rw_tia
@@ -63,6 +64,13 @@ blocks: netlists
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# signoff extracts the drawn cells from build/gds, so the layouts come first
+plots: netlists benches/wires.sp layout
+	signoff sim signoff/rhowatt.toml grid --corner typ
+	signoff sim signoff/rhowatt.toml ac --corner typ
+	signoff sim signoff/rhowatt.toml wake --corner typ
+	$(PYTHON) doc/plots.py
 
 # Every configuration is run whole, even when an earlier one fails; the target fails if any did.
 signoff: netlists benches/wires.sp layout

@@ -85,16 +85,27 @@ The overrange row is open (section 12). The model rows are given in section 10.
 
 ## 5. Typical curves
 
-The curves below are drawn by `python3 doc/plots.py` from fresh runs at typ (`make plots`), each from
-the bench that its caption names.
+The curves below are drawn by `make plots`, which runs the grid, ac and wake benches at typ
+(`signoff sim signoff/rhowatt.toml BENCH --corner typ`, core and mirror extracted) and then
+`python3 doc/plots.py` on the data those runs leave. The transfer is a family of straight lines through
+the origin whose slope changes sign with x.
 
-![Transfer over the 9x9 grid](transfer.png)
+![Transfer over the 9x9 grid](plot-transfer.png)
 
-![Residual from the best-fit surface](residual.png)
+The residual from the best-fit surface k*x*y + a*x + b*y + c stays within 0.13 % FS over the grid.
 
-![Frequency response from each input](response.png)
+![Residual from the best-fit surface](plot-residual.png)
 
-![Start-up from power-down and from the supply ramp](startup.png)
+The response from x with y at +80 % FS peaks by about 5 dB near 800 kHz before it falls, and the
+response from y is the slower of the two.
+
+![Frequency response from each input](plot-ac.png)
+
+At start-up the output is released before the loops settle. It swings to 2.0 V during the supply ramp and
+to 3.06 V for about 0.3 us after the pd release, before it settles within 1 % FS of its final value. A
+stage that samples out must ignore it for the start-up time of section 4.
+
+![Start-up from the supply ramp and from power-down](plot-wake.png)
 
 ## 6. Theory of operation
 
