@@ -141,6 +141,17 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   estimate, the undrawn GMs' loop port pairs (gia, gib, gva, gvb) too, which join no blocks. The rule now
   routes only nets that join two or more blocks or reach a pin, and a single cell's port pair carries
   its terminals alone (20 fF less on each GM loop pair).
+- **Supply ripple, where the output error comes from.** A copy of the ripple deck of `signoff sim
+  signoff/rhowatt.toml ripple --corner typ` with 0 V ammeters between the blocks reads the same 13.2 % FS.
+  An .ac from vdd at 1 MHz, x = y = 0, shows I4 and I6 each carrying about 1.6 uA/V, driven by the loop
+  nodes' capacitance to the substrate, which cancel to 0.16 uA/V at the core's outputs. The mirror
+  passes I6 at 0.72 with about 72 deg of lag, so 1.68 uA/V of the 1.79 uA/V into N is left over from
+  it, and I0' less I2' adds 0.12 uA/V. Tried in copies of that deck: an ideal mirror (a diagnostic)
+  reads 4.6 % FS (0.47 at x = y = 0); 2 pF from vdd to each of g1, g2 and g5 reads 4.2 % FS but moves
+  bw_i to 519 kHz at typ; 10 pF there reads 2.8 % FS and bw_i 194 kHz, under its row; 10 pF from vbp
+  to vdd reads 15.3 % FS (an .ac estimate). The main path is the mirror's slow gate drive, the same
+  limit as the overrange row, and even an ideal mirror leaves 4.6 % FS at x = 80 mV, y = 160 mV from the
+  loop nodes' capacitive currents against the small I1 there.
 - **Wire loads on a drawn mirror.** A drawn cell must list its wells for benches/wires.sp;
   scripts/wireload.py stops when one is missing, so a new layout cannot silently lose its well diodes.
 
