@@ -9,6 +9,7 @@
 #   make layout-png   redraws the committed layout pictures doc/layout-CELL.png
 #   make test         the tests of the project's own scripts (pytest)
 #   make plots        runs grid, ac and wake at typ and draws the datasheet curves doc/plot-*.png
+#   make records      the model bench at typ, then the long PWM-ripple records on its model (outside CI)
 #   make check        the test command of CI: test, rules, then `signoff run` on each configuration in
 #                     signoff/, then prints signoff/pending
 CELLS := rw_gm rw_i0gen rw_core rw_mirror rw_tia
@@ -19,7 +20,7 @@ CORNERS := typ slow_cold fast_hot
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 PYTHON ?= python3
 
-.PHONY: all model netlists layout rules layout-png grid blocks test signoff check clean
+.PHONY: all model netlists layout rules layout-png grid blocks test plots records signoff check clean
 all: netlists benches/wires.sp model
 netlists: $(NETLISTS)
 
@@ -71,6 +72,11 @@ plots: netlists benches/wires.sp layout
 	signoff sim signoff/rhowatt.toml ac --corner typ
 	signoff sim signoff/rhowatt.toml wake --corner typ
 	$(PYTHON) doc/plots.py
+
+# The records reuse the model bench's own run folder: its model.inc, header and netlists.
+records: netlists benches/wires.sp layout model
+	signoff sim signoff/rhowatt.toml model --corner typ --out build/records/sim
+	$(PYTHON) benches/records.py build/records/sim/spec/model/typ build/records
 
 # Every configuration is run whole, even when an earlier one fails; the target fails if any did.
 signoff: netlists benches/wires.sp layout

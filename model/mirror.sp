@@ -1,0 +1,39 @@
+* ======================================================================================================
+* mirror.sp: rw_mirror ratio against its input current, and pole
+* ======================================================================================================
+.include @HEADER@
+.include @NETLIST@
+
+Vsup vdd 0 {vdd}
+Vpd pd 0 0
+Vref vref_s 0 0.6
+Rref vref_s vref 1k
+xi0 vdd 0 vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vbp rw_i0gen
+Vh3 i3 0 @V_D3@
+Vh5 i5 0 @V_I5@
+Vh0 i0p 0 @V_N@
+
+* I6 into in, out held at N
+Ii6 vdd ins DC @I0@ AC 0
+Vm6 ins in 0
+xmir 0 in mo vbnc mg mg rw_mirror
+Vmo mo 0 @V_N@
+
+.option gmin=1e-15 reltol=1e-5 abstol=1e-15
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Ii6 @LO@ @HI@ @STEP@
+let ci6 = i(vm6)
+let cmo = -i(vmo)
+let vin = v(in)
+wrdata mirror.dat ci6 cmo vin
+
+alter @Ii6[acmag] = 1
+ac dec 10 10k 100meg
+let fr = real(frequency)
+let mm = mag(i(vmo))
+wrdata mirror_ac.dat fr mm
+.endc
+.end
