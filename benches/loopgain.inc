@@ -9,6 +9,11 @@
 *   loop_group   optional list of loops whose lowest margin is printed as pm_<loop_name>_deg
 *   loop_name    name of that group
 *   loop_fmin, loop_fmax, loop_ppd   optional sweep (default 1 Hz to 1 GHz, 40 points a decade)
+*   loop_tag     optional suffix of every printed name and of the loop_pm, loop_t0 and loop_ugf
+*                variables (pm_<loop><tag>_deg, pm_min<tag>_deg)
+* A deck that reads its loops at several operating points includes this file once for each, after a
+* .control block that alters the circuit and sets loop_tag. ngspice warns that loop_probe is redefined
+* at the second include and keeps the first definition.
 * Tian's combination of run 1 (ac 1 on the probe) and run 2 (1 A ac into the driving node):
 *   T = -1/(1 - 1/(2*(I1*V2 - V1*I2) + V1 + I2)), V the driving node's voltage, I the probe's current.
 * The phase is unwrapped from the lowest frequency and only its offset there is taken out, so a margin
@@ -50,6 +55,11 @@ end
 if $?loop_group
 else
   set loop_group = ( )
+end
+if $?loop_tag
+  set loop_suffix = "$loop_tag"
+else
+  set loop_suffix = ""
 end
 set loop_fail = 0
 set loop_worst = 1e6
@@ -101,12 +111,12 @@ foreach lp $loops
 
   if re0 le 0
     let ph0 = tp[0]
-    echo ERROR loopgain: the $lp loop gain is not positive at the lowest frequency (T0 $&t0 dB, phase $&ph0 deg)
+    echo ERROR loopgain: the {$lp}{$loop_suffix} loop gain is not positive at the lowest frequency (T0 $&t0 dB, phase $&ph0 deg)
     let nf = $loop_fail + 1
     set loop_fail = "$&nf"
   else
     if kc lt 0
-      echo ERROR loopgain: the $lp loop gain never falls through 1 (T0 $&t0 dB)
+      echo ERROR loopgain: the {$lp}{$loop_suffix} loop gain never falls through 1 (T0 $&t0 dB)
       let nf = $loop_fail + 1
       set loop_fail = "$&nf"
     else
@@ -119,12 +129,12 @@ foreach lp $loops
       let ugf = exp(lf*ln(10))/1e3
       let phu = tp[kc] + w*(tp[kc+1] - tp[kc])
       let pm = 180 + phu - off
-      echo pm_{$lp}_deg = $&pm
-      echo t0_{$lp}_db = $&t0
-      echo ugf_{$lp}_khz = $&ugf
-      set loop_pm_{$lp} = "$&pm"
-      set loop_t0_{$lp} = "$&t0"
-      set loop_ugf_{$lp} = "$&ugf"
+      echo pm_{$lp}{$loop_suffix}_deg = $&pm
+      echo t0_{$lp}{$loop_suffix}_db = $&t0
+      echo ugf_{$lp}{$loop_suffix}_khz = $&ugf
+      set loop_pm_{$lp}{$loop_suffix} = "$&pm"
+      set loop_t0_{$lp}{$loop_suffix} = "$&t0"
+      set loop_ugf_{$lp}{$loop_suffix} = "$&ugf"
       if pm lt $loop_worst
         set loop_worst = "$&pm"
       end
@@ -147,12 +157,12 @@ if $loop_fail gt 0
   echo ERROR loopgain: $loop_fail loops gave no margin
   quit 1
 end
-echo pm_min_deg = $loop_worst
+echo pm_min{$loop_suffix}_deg = $loop_worst
 if $?loop_name
   if $group_count eq $group_size
-    echo pm_{$loop_name}_deg = $group_worst
+    echo pm_{$loop_name}{$loop_suffix}_deg = $group_worst
   else
-    echo ERROR loopgain: $group_count of the $group_size loops of group $loop_name were measured
+    echo ERROR loopgain: $group_count of the $group_size loops of group {$loop_name}{$loop_suffix} were measured
     quit 1
   end
 end

@@ -54,6 +54,27 @@ def test_worst_margin_in_both_orders(tmp_path, case, group, expected):
     assert f[group] == pytest.approx(expected, abs=1.0)
 
 
+# ---- operating points, tagged ------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["loop_pm_ops_ab.sp", "loop_pm_ops_ba.sp"])
+def test_tagged_operating_points(tmp_path, case):
+    # one deck, loopgain.inc included once per operating point with loop_tag _lo or _hi
+    rc, f, log = run_case(case, tmp_path)
+    assert rc == 0, log
+    expected = {"a_lo": 40.0, "b_lo": -20.0, "a_hi": 20.0, "b_hi": 40.0}
+    for loop, pm in expected.items():
+        assert f["pm_%s_deg" % loop] == pytest.approx(pm, abs=1.0)
+        assert f["left_%s_deg" % loop] == f["pm_%s_deg" % loop]
+    assert f["ugf_a_lo_khz"] == pytest.approx(466.3, rel=0.01)
+    assert f["t0_a_lo_db"] == pytest.approx(95.04, abs=0.1)
+    assert f["pm_min_lo_deg"] == f["pm_b_lo_deg"]
+    assert f["pm_min_hi_deg"] == f["pm_a_hi_deg"]
+    assert f["pm_sub_lo_deg"] == f["pm_b_lo_deg"]
+    assert f["pm_sub_hi_deg"] == f["pm_b_hi_deg"]
+    for untagged in ("pm_a_deg", "pm_b_deg", "pm_min_deg", "pm_sub_deg"):
+        assert untagged not in f
+
+
 # ---- cases that must fail -----------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, absent, says", [
