@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Error-budget arithmetic of doc/error-budget.md (run: python3 doc/budget.py).
-
-Every number that the budget quotes is printed here from the formulas of the plan of record
-(rhowatt architecture, Budgets) and the kit's figures, so the document's sums can be recomputed.
-Sizes are those of the leaf cells' schematics (cells/*.sch); the gm/Id of each device is the one the
-typical-corner operating point of the channel gives (listed in GMID below with the device it was read
-from). Mismatch figures are first-order (Pelgrom) estimates; the 30-sample zero bench tests them.
-"""
+# ======================================================================================================
+# budget.py: error-budget arithmetic of the datasheet
+# ======================================================================================================
+"""Usage: python3 doc/budget.py"""
 import math
 
 import numpy as np
@@ -112,7 +108,7 @@ PUNIT = (4, 8)                  # vbp precision unit (w, l um): 4x the first cut
 NUNIT = (4, 16)                 # vbn precision unit: 16x the first cut's 1/4 at the same W/L
 SHUNT = (8, 12)                 # GM shunt, its copies and the shunt line's units
 LOOP_UNITS = 40                 # units of w=30u l=0.5u per loop device
-MIRROR = (48, 14)               # MA, MB
+MIRROR = (64, 10.5)              # MA, MB
 
 DEVS = {
     **{f"M{k}": Dev(f"M{k}", "p", 30, 0.5, LOOP_UNITS, GMID["loop"]) for k in (1, 2, 3, 4, 5, 6)},
@@ -274,7 +270,7 @@ def sigma_of(form, only=None):
 ALLOC = {"loop devices": 3.6, "GM biases and copies": 3.0, "I0 copies": 2.5, "mirror": 2.0,
          "input pairs and TIA": 1.5}
 
-PAIRS = [("loop devices M1-M6 (40 units w30 l0.5)", "M1"), ("mirror MA/MB (w48 l14)", "MA"),
+PAIRS = [("loop devices M1-M6 (40 units w30 l0.5)", "M1"), ("mirror MA/MB (w64 l10.5)", "MA"),
          ("vbp units Mp0/Mp1, GM sources (w4 l8)", "Mp0"), ("vbn units Mn1, GM sinks (w4 l16)", "Mn1"),
          ("shunt-line copies S3/S5/S0 (2 units w8 l12)", "S3"), ("shunt-line diode RH (8 units w8 l12)", "RH"),
          ("I0' mirror MPD/MPO (4 units w4 l8)", "MPD"), ("GM shunt and copies (w8 l12)", "iMHa"),

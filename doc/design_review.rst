@@ -69,7 +69,7 @@ block runs are ``scripts/run_block.sh benches/blocks/CELL.sp CORNER``.
      - The systematic lines add to 1.4% against a 1% target, and THD/NL reaches 1.48.
      - medium
      - Each term budgeted twice, on the grid (1.5% FS) and on THD (0.8%), added linearly.
-     - doc/error-budget.md section 4; grid row; thd rows and the static-THD deck (model phase).
+     - datasheet section 8.3; grid row; thd rows and the static-THD deck (model phase).
      - grid side: grid.nl_pct 0.123 / 0.137 / 0.120 (signoff run); THD side not measured yet (signoff/pending).
    * - R9
      - The locked rows leave a nominal 5% FS feedthrough, a -10% gain and the model at +-FS unbounded.
@@ -88,7 +88,7 @@ block runs are ``scripts/run_block.sh benches/blocks/CELL.sp CORNER``.
      - The plan's mismatch allocation summed to 5.41%, not 5.3%.
      - low
      - Replaced by R4's per-point budget and the row's own statistic.
-     - ``python3 doc/budget.py`` recomputes every sum of doc/error-budget.md.
+     - ``python3 doc/budget.py`` recomputes every sum of the datasheet's section 8.
      - allocation RSS 5.87% FS; predicted statistic 5.44 / 5.81 % FS (typ / slow_cold).
    * - S1
      - Start-up rows timed at x = y = 0, or against the transient's own last sample, pass a channel

@@ -328,13 +328,13 @@ Each group's share of each point's sigma at typ is given in the next table (% FS
 | point | loop devices | GM biases and copies | I0 copies and shunt line | mirror | input pairs and TIA | total |
 |---|---|---|---|---|---|---|
 | (0,0) | 1.47 | 1.46 | 1.13 | 0.96 | 0.46 | 2.59 |
-| (+FS,0) | 2.64 | 2.60 | 1.68 | 1.73 | 0.69 | 4.47 |
+| (+FS,0) | 2.64 | 2.60 | 1.68 | 1.73 | 0.69 | 4.48 |
 | (-FS,0) | 0.29 | 1.83 | 1.05 | 0.19 | 0.69 | 2.25 |
-| (0,+FS) | 2.29 | 3.02 | 1.40 | 0.96 | 1.12 | 4.30 |
+| (0,+FS) | 2.29 | 3.02 | 1.40 | 0.96 | 1.12 | 4.31 |
 | (0,-FS) | 1.34 | 1.52 | 1.40 | 0.96 | 1.12 | 2.88 |
 
 The locked row takes the signed worst of the five points in each sample and then its sigma, which is
-1.13 to 1.16 times the worst point's sigma. doc/budget.py samples that statistic from the same linear
+1.21 times the worst point's sigma at typ. doc/budget.py samples that statistic from the same linear
 forms (20000 draws, seed 1). The table compares it with the 30-sample runs of the zero bench in the
 sign-off run, with the drawn core and mirror extracted.
 

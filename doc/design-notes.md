@@ -1,7 +1,7 @@
 # rhowatt design notes
 
 Each design failure met while building rhowatt: what failed, its cause, its fix. Figures name the run
-(bench and corner) that made them. Block-level notes are in doc/blocks/CELL.md.
+(bench and corner) that made them. The blocks themselves are described in the datasheet (doc/datasheet.md).
 
 ## Flow and benches
 
@@ -39,7 +39,44 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   SPICE netlist that `make` writes from the xschem schematic (build/spice/CELL.spice), as the kind's help
   asks (SPICE or CDL).
 - **Power-down that did not power down.** The first channel drew 1.75 uA with pd high (wake bench at typ):
-  the core had no clamps. See doc/blocks/rw_core.md, failure 6.
+  ML and M4 conducted into N with g2 floating, and then MN drew from s3 with d3 held up by CC. Fix:
+  MQ1, MQ2 and MQ5 pull g1, g2 and g5 to vdd on pdb, and MQ3 pulls d3 to vss on pd: 0.001 uA at typ,
+  0.006 uA at fast_hot (`signoff sim signoff/rhowatt.toml wake`).
+
+## Blocks
+
+- **Core: one cascode-gate line for all six devices.** With every cascode gate on one line two diodes
+  below s1, the bare core read 1.10 % FS at fast_hot, k*I0 = -0.967 and b = -1.4 % FS
+  (rw_core.sp). Cause: VSD4 followed -ln(I4) while its partner M2's VSD followed +ln(I2), and VSD3 moved
+  against VSD1, which through DIBL made a 1 % FS x*y^2 residual. Wider or longer loop devices only
+  shrank it (0.83 with W/L 2400, 0.61 with L = 0.9 um). Fix: a shift device under each diode drives its
+  partner's cascode, so each partner copies its diode's VSD: 0.44 % FS and k*I0 = -0.9987.
+- **Core: no room to cascode the diodes.** At fast_hot a loop device's VSG was 0.25 to 0.29 V with 20
+  units, less than two saturated weak-inversion VSDs. So the partners are cascoded, not the diodes.
+- **Core: s3 loop without compensation.** PM 13 deg at fast_hot (crossover 7 MHz against a second pole
+  near 1.7 MHz, gm3 over s3's capacitance, which holds M4's and M6's gates through the diodes M2 and
+  M5). Fix: CC on d3 (25u square MIM).
+- **Core: s3 loop read wrong.** The first bench took the return ratio from the two-node impedance matrix
+  of d3 and s3 and read 79 to 113 deg, while Tian's method read 49.5 deg at typ and a 20 nA step into d3
+  overshot by 22 % on s3. Cause: the two-node formula holds only for two unilateral transconductances,
+  and s3 also drives g2 and g5 through the diodes. Fix: Tian's method, and RZ in series with CC for a
+  zero near 1 MHz, with MN at l = 6u: 66 to 80 deg with 40 units (rw_core.sp).
+- **Core bench: real sinks hid the core.** The first I3 and I5 sinks were real unit copies, and their own
+  error (about 3 %) read as a 4.5 % FS offset that was not the core's. Fix: an ideal I0 under the real
+  cascode, with the real unit's need measured apart (sink_need_v).
+- **TIA: phase margin under its design line.** With RZ l=5u (about 1.4/gm2) the margin was 56.7 deg at
+  typ with 0.1 pF on n, against a crossover of 4.6 MHz. Cause: the second pole gm2/(2 pF) sat near
+  12 MHz and RZ only just cancelled the Miller zero. Fix: RZ l=20u (about 5/gm2) puts a left-half-plane
+  zero near the crossover; l=12u, 20u and 30u read 67.6, 76.7 and 88.0 deg at typ.
+- **TIA: Rf*Cf pole too low at slow_cold.** With Cf 16u square the pole was 599.5 kHz, since Rf is 625 k
+  and Cf 0.40 pF there. Fix: Cf 15.5u, later cut to 11u (1265 kHz at slow_cold) to keep the y path's
+  margin with the drawn core.
+- **TIA bench: singular matrix in clipping.** The DC sweep into clipping at slow_cold stepped gmin
+  through a singular matrix at RZ's inner node. Fix: a .nodeset near the operating point and
+  `option rshunt=1e12` from the DC sweep on, with the pd figures read before that option.
+- **TIA bench: vectors lost between analyses.** A vector made in one plot is not seen after the next
+  analysis, so the first run's -FS loop cases ran silently at +FS's operating point when their alter
+  failed. Fix: values carried across analyses are shell variables, and minima are taken by if.
 
 ## Budgets
 
@@ -48,7 +85,7 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   systematic budget gives the core's inversion; the plan scaled the residual from 1.8% FS at
   IC0 = 0.03, where the same arithmetic gives 1.98% FS. Cause: the plan's figure at IC0 = 0.03 was
   rounded low. Fix: the core is sized for IC0 <= 0.0035 at fast_hot where the area allows, and the
-  bare-core bench (core.nl_pct) measures what the kit's PSP model gives; see doc/error-budget.md.
+  bare-core bench (core.nl_pct) measures what the kit's PSP model gives (datasheet, section 8.1).
 - **Margins folded into 0-360 deg.** The loops bench printed `180 + phase` folded into 0-360 deg, so a
   loop at -13 deg read 347 deg and passed, and the TIA with its compensation capacitor removed could not
   be caught. Cause: the phase was wrapped instead of unwrapped from its low-frequency value. Fix:

@@ -20,7 +20,7 @@ plan of record (rhowatt architecture, Function and scaling; Block diagram). Ever
 | vbnc | NMOS cascode gates | sg13_hv_nmos w=1u l=1u, in series above the vbn unit |
 
 The precision units are 4 and 16 times the first cut's 2/4 and 1/4 at the same W/L, so every bias
-voltage stays where it was; their area is what the mismatch budget buys (doc/error-budget.md).
+voltage stays where it was; their area is what the mismatch budget buys (datasheet, section 8.2).
 
 Inside rw_i0gen a fifth line, vbs (the shunt line), carries a GM side's bias: a replica of four GM sides
 (eight vbp units less four vbn units) drives eight GM shunt units (w=8u l=12u) at I0/2 each. I3, I5
