@@ -58,7 +58,13 @@ def main():
         jobs = int(args[args.index("--jobs") + 1])
     benches = list(FIGURES)
     if "--only" in args:
-        benches = args[args.index("--only") + 1:]
+        rest = args[args.index("--only") + 1:]
+        stop = next((k for k, a in enumerate(rest) if a.startswith("--")), len(rest))
+        benches = rest[:stop]
+        unknown = [b for b in benches if b not in FIGURES]
+        if not benches or unknown:
+            print(f"crossings: unknown bench {unknown or '(none)'}; known: {' '.join(FIGURES)}", file=sys.stderr)
+            return 2
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda bc: run(*bc), [(b, c) for b in benches for c in CORNERS]))
     status = 0

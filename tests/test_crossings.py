@@ -104,3 +104,19 @@ def test_missing_deck_fails(monkeypatch, capsys, tmp_path):
     out = capsys.readouterr().out
     for corner in crossings.CORNERS:
         assert f"| {corner} | FAILED (exit 1) |" in out
+
+
+# ---- options -------------------------------------------------------------------------------------
+@pytest.mark.parametrize("argv", [["--only", "rw_tia", "--jobs", "1"], ["--jobs", "1", "--only", "rw_tia"]])
+def test_only_stops_at_the_next_option(monkeypatch, capsys, argv):
+    seen = []
+    monkeypatch.setattr(crossings, "run", lambda b, c: (seen.append(b), (b, c, 0, TIA_TEXT))[1])
+    monkeypatch.setattr(sys, "argv", ["crossings.py"] + argv)
+    assert crossings.main() == 0
+    assert set(seen) == {"rw_tia"}
+
+
+def test_unknown_bench_is_refused(monkeypatch, capsys):
+    monkeypatch.setattr(crossings, "run", lambda b, c: pytest.fail("nothing may run"))
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--only", "rw_nokit"])
+    assert crossings.main() == 2
