@@ -26,6 +26,15 @@ SWEEPS = (
     ("edge_y", "dc Vx -0.1 0.1 0.025 Vy -0.2 0.2 0.4",     18),
 )
 
+# ---- small-signal cases, as benches/ac.sp: (curve, driven source, held source, held value)
+AC_CASES = (
+    ("x_yp", "Vx", "Vy", 0.16),
+    ("x_yn", "Vx", "Vy", -0.16),
+    ("y_xp", "Vy", "Vx", 0.08),
+    ("y_xn", "Vy", "Vx", -0.08),
+)
+AC_SWEEP = "ac dec 40 100 100meg"
+
 DRIVE = """\
 Bisp isp_s 0 V = 0.4 + v(xin)/2
 Bisn isn_s 0 V = 0.4 - v(xin)/2
@@ -55,15 +64,26 @@ def control(tag):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def ac_control(tag):
+    """.ac from each input with the other held: a wrdata of the gain in dB for each case."""
+    lines = []
+    for name, driven, held, value in AC_CASES:
+        other = "Vy" if driven == "Vx" else "Vx"
+        lines += [f"alter {driven} dc = 0", f"alter {held} dc = {value}", f"alter @{driven}[acmag] = 1",
+                  f"alter @{other}[acmag] = 0", AC_SWEEP, "let db = vdb(out)", f"wrdata {tag}_ac_{name}.dat db"]
+    return lines
+
+
 def model_deck(inc):
-    return "\n".join([
-        "model bench: rhowatt_va over the grid and the full-scale edges",
+    text = "\n".join([
+        "model bench: rhowatt_va over the grid and the full-scale edges, and its bandwidth",
         f".include {inc}",
         DRIVE,
         "xdut isp isn vsp vsn vref out rhowatt_va",
-        "Vx xin 0 0",
-        "Vy yin 0 0",
+        "Vx xin 0 dc 0 ac 0",
+        "Vy yin 0 dc 0 ac 0",
         control("model")])
+    return text.replace(".endc\n", "\n".join(ac_control("model")) + "\n.endc\n")
 
 
 def channel_deck(header, netlist):
@@ -100,6 +120,37 @@ def worst_error(model, channel):
     diff = np.abs(np.asarray(model["vo"]) - np.asarray(channel["vo"]))
     k = int(np.argmax(diff))
     return 100.0 * float(diff[k]) / FS_OUT, float(model["xin"][k]), float(model["yin"][k])
+
+
+def bandwidth_hz(freq, db):
+    """First fall through 3 dB below the lowest frequency's gain, linear in frequency as .meas reads."""
+    freq, db = np.asarray(freq, dtype=float), np.asarray(db, dtype=float)
+    if len(freq) < 2 or len(freq) != len(db) or not np.all(np.isfinite(db)):
+        raise CompareError("no response to read a bandwidth from")
+    level = db[0] - 3.0
+    for k in range(1, len(db)):
+        if db[k - 1] >= level > db[k]:
+            return float(freq[k - 1] + (db[k - 1] - level) / (db[k - 1] - db[k]) * (freq[k] - freq[k - 1]))
+    raise CompareError("the response never falls 3 dB inside the sweep")
+
+
+def read_ac(directory, tag):
+    """Frequencies and the gain in dB of each case, from its wrdata file."""
+    curves, freq = {}, None
+    for name, *_ in AC_CASES:
+        table = ch.read_table(os.path.join(directory, f"{tag}_ac_{name}.dat"), ["frequency", "db"])
+        if freq is None:
+            freq = table["frequency"]
+        elif len(table["frequency"]) != len(freq) or np.max(np.abs(table["frequency"] / freq - 1.0)) > 1e-9:
+            raise CompareError(f"the {name} curve does not share the others' frequencies")
+        curves[name] = table["db"]
+    return freq, curves
+
+
+def bandwidths(freq, curves):
+    """bw_i_khz and bw_v_khz: the lower of each input's two cases."""
+    bw = {name: bandwidth_hz(freq, curves[name]) / 1e3 for name in curves}
+    return {"bw_i_khz": min(bw["x_yp"], bw["x_yn"]), "bw_v_khz": min(bw["y_xp"], bw["y_xn"])}
 
 
 def figures(runs):
@@ -146,7 +197,9 @@ def model_bench(directory):
     for name, _, points in SWEEPS:
         runs[name] = tuple(read_sweep(os.path.join(directory, f"{tag}_{name}.dat"), points)
                            for tag in ("model", "channel"))
-    return figures(runs)
+    result = figures(runs)
+    result.update(bandwidths(*read_ac(directory, "model")))
+    return result
 
 
 def main(argv):

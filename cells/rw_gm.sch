@@ -45,13 +45,13 @@ C {lab_pin.sym} -880 -910 0 0 {name=l11 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -880 -880 0 0 {name=l12 sig_type=std_logic lab=xa}
 T {input W/L 10u/4u: VSG 0.69-0.88 V, X 1.05-1.36 V; 40 um2,} -840 -910 0 0 0.25 0.25 {}
 T {sigma(Vos) of the pair 1.0 mV; gm/I about 10 /V (k of the FVF)} -840 -885 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 -760 0 0 {name=MNCA l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -760 0 0 {name=MNCA l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {budget: GM biases and copies 3% FS (b); lower drain 0.3-0.4 V [R5]} -840 -755 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 -790 0 0 {name=l13 sig_type=std_logic lab=da}
 C {lab_pin.sym} -920 -760 0 0 {name=l14 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} -880 -730 0 0 {name=l15 sig_type=std_logic lab=sa}
 C {lab_pin.sym} -880 -760 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {vbnc unit w=1u l=1u: keeps the unit's lower drain at 0.32 V} -840 -780 0 0 0.25 0.25 {}
+T {sink cascode w=4u l=2u on vbnc: a 1u/1u left it 37 mV out of triode at 0.2 I0, fast_hot; FVF loop gain >= 40 dB} -840 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -900 -670 0 0 {name=MNSA l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {budget: GM biases and copies 3% FS (this sink error is b)} -840 -665 0 0 0.2 0.2 {}
 C {lab_pin.sym} -880 -700 0 0 {name=l17 sig_type=std_logic lab=sa}
@@ -111,13 +111,13 @@ C {lab_pin.sym} 320 -910 0 0 {name=l49 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 320 -880 0 0 {name=l50 sig_type=std_logic lab=xb}
 T {input W/L 10u/4u: VSG 0.69-0.88 V, X 1.05-1.36 V; 40 um2,} 360 -910 0 0 0.25 0.25 {}
 T {sigma(Vos) of the pair 1.0 mV; gm/I about 10 /V (k of the FVF)} 360 -885 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -760 0 0 {name=MNCB l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -760 0 0 {name=MNCB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {budget: GM biases and copies 3% FS (b); lower drain 0.3-0.4 V [R5]} 360 -755 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -790 0 0 {name=l51 sig_type=std_logic lab=db}
 C {lab_pin.sym} 280 -760 0 0 {name=l52 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 320 -730 0 0 {name=l53 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 320 -760 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {vbnc unit w=1u l=1u: keeps the unit's lower drain at 0.32 V} 360 -780 0 0 0.25 0.25 {}
+T {sink cascode w=4u l=2u on vbnc: a 1u/1u left it 37 mV out of triode at 0.2 I0, fast_hot; FVF loop gain >= 40 dB} 360 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -670 0 0 {name=MNSB l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {budget: GM biases and copies 3% FS (this sink error is b)} 360 -665 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -700 0 0 {name=l55 sig_type=std_logic lab=sb}

@@ -317,12 +317,12 @@ C {lab_pin.sym} 5980 -160 0 0 {name=l906 lab=vbpc}
 C {lab_pin.sym} 6020 -130 0 1 {name=l907 lab=vbs}
 C {lab_pin.sym} 6020 -160 0 1 {name=l908 lab=prs}
 T {vbpc units, as the GM source cascodes} 6050 -180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -40 0 0 {name=MRNC[3:0] w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -40 0 0 {name=MRNC[3:0] w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 -70 0 1 {name=l909 lab=vbs}
 C {lab_pin.sym} 5980 -40 0 0 {name=l910 lab=vbnc}
 C {lab_pin.sym} 6020 -10 0 1 {name=l911 lab=lrn}
 C {lab_pin.sym} 6020 -40 0 1 {name=l912 lab=vss}
-T {vbnc units over the replica sinks} 6050 -60 0 0 0.18 0.18 {}
+T {replica sink cascodes 4u/2u, the GM input sinks' own} 6050 -60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6000 60 0 0 {name=MRN[3:0] w=4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 30 0 1 {name=l913 lab=lrn}
 C {lab_pin.sym} 5980 60 0 0 {name=l914 lab=vbn}

@@ -36,6 +36,15 @@ LIMIT_CORE  = 5e-4
 LIMIT_MIR   = 2e-4
 LIMIT_TIA   = 5e-4
 
+# ---- poles against current: ac runs at I0 and at I0 -+ POLE_SHARE*I0 (+-80% FS), power law each side
+POLE_SHARE  = 0.64
+POLE_POINTS = {"lo": 1.0 - POLE_SHARE, "mid": 1.0, "hi": 1.0 + POLE_SHARE}
+POLE_U      = POLE_SHARE / 0.8     # GM input over full scale for the same currents
+RATIO_FLOOR = 0.05                 # current over I0 below which a pole stops falling
+AC_SWEEP    = "ac dec 10 10k 100meg"
+CORE_POINTS_AC = {f"i{n}{tag}": (ratio, 1.0) if n == 1 else (1.0, ratio)      # (I1, I2) over I0
+                  for n in (1, 2) for tag, ratio in POLE_POINTS.items()}
+
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -120,6 +129,29 @@ def pole_hz(freq, mag):
     return float(np.exp(np.log(freq[k - 1]) + t * (np.log(freq[k]) - np.log(freq[k - 1]))))
 
 
+def pole_exponent(ratio, pole, pole_mid):
+    """Exponent a of pole = pole_mid*ratio^a, from one point off the centre."""
+    if not (ratio > 0.0 and abs(np.log(ratio)) > 1e-6):
+        raise CharError(f"current ratio {ratio!r} cannot set an exponent")
+    if not (pole > 0.0 and pole_mid > 0.0):
+        raise CharError(f"poles {pole!r} and {pole_mid!r} must be positive")
+    return float(np.log(pole / pole_mid) / np.log(ratio))
+
+
+def pole_law(poles, ratios=POLE_POINTS):
+    """Poles at the 'lo', 'mid' and 'hi' current ratios -> (pole at I0, exponent below, exponent above)."""
+    mid = poles["mid"]
+    if abs(ratios["mid"] - 1.0) > 1e-9:
+        raise CharError(f"the middle point is at {ratios['mid']!r} I0, not at I0")
+    return (mid, pole_exponent(ratios["lo"], poles["lo"], mid), pole_exponent(ratios["hi"], poles["hi"], mid))
+
+
+def follow(ratio, a_lo, a_hi, floor=RATIO_FLOOR):
+    """The model's pole factor: ratio^a, a_lo below 1 and a_hi above, ratio held at floor or more."""
+    r = np.maximum(np.asarray(ratio, dtype=float), floor)
+    return r ** np.where(r < 1.0, a_lo, a_hi)
+
+
 # ---- runs
 
 def spiceinit(folder, extra=()):
@@ -164,6 +196,39 @@ def run_ngspice(directory, deck, init_dir):
     return text
 
 
+def read_nodeset(path):
+    """Node voltages of an ascii operating-point raw file as .nodeset text."""
+    if not os.path.isfile(path):
+        raise CharError(f"{path}: no such raw file")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    try:
+        count = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        names = [ln.split()[1] for ln in lines[lines.index("Variables:") + 1:][:count]]
+        values = [float(ln.split()[-1]) for ln in lines[lines.index("Values:") + 1:] if ln.strip()][:count]
+    except (StopIteration, ValueError, IndexError):
+        raise CharError(f"{path}: not an ascii operating point") from None
+    if len(values) != count:
+        raise CharError(f"{path}: {len(values)} values for {count} variables")
+    nodes = [f"{n}={v:.9g}" for n, v in zip(names, values) if n.startswith("v(") and "#" not in n]
+    if not nodes:
+        raise CharError(f"{path}: no node voltages")
+    return "\n+ ".join(" ".join(nodes[k:k + 6]) for k in range(0, len(nodes), 6))
+
+
+def ac_runs(points, alters, measures):
+    """Control text: for each point its alters, the ac sweep and a wrdata of the measures."""
+    lines = []
+    for tag, values in points.items():
+        for step in alters(values):
+            lines.append(step)
+        for stimulus, file, vectors in measures:
+            lines += [stimulus, AC_SWEEP, "let fr = real(frequency)"]
+            lines += [f"let {name} = mag({expr})" for name, expr in vectors]
+            lines.append(f"wrdata {file}_{tag}.dat fr " + " ".join(name for name, _ in vectors))
+    return "\n".join(lines)
+
+
 def run_block(directory, name, values, init_dir):
     with open(os.path.join(DECKS, name + ".sp")) as f:
         template = f.read()
@@ -188,7 +253,7 @@ def gm_lengths(path=TOP):
 
 # ---- characterisation
 
-def fit_blocks(i0gen, core, gm, gm_ac, core_ac1, core_ac2, mirror, mirror_ac, tia, tia_ac):
+def fit_blocks(i0gen, core, gm, gm_ac, core_ac, mirror, mirror_ac, tia, tia_ac):
     """Model parameters from the block tables; also returns each fit's worst residual."""
     i0 = float(i0gen["ci3"][0])
     if not 0.3e-6 < i0 < 3e-6:
@@ -234,15 +299,27 @@ def fit_blocks(i0gen, core, gm, gm_ac, core_ac1, core_ac2, mirror, mirror_ac, ti
         raise CharError(f"TIA transresistance {rt:.3g} ohm: no transfer")
     par.update(vos=float(coef[0]), rt=rt, tq=-float(coef[2]) / (rt * i0), tc=-float(coef[3]) / (rt * i0))
 
-    # poles
-    par["fgi"] = pole_hz(gm_ac["fr"], gm_ac["m1"])
-    par["fgv"] = pole_hz(gm_ac["fr"], gm_ac["m2"])
-    par["fgw"] = pole_hz(gm_ac["fr"], gm_ac["m2p"])
-    par["f4x"] = pole_hz(core_ac1["fr"], core_ac1["m4"])
-    par["f6x"] = pole_hz(core_ac1["fr"], core_ac1["m6"])
-    par["f4y"] = pole_hz(core_ac2["fr"], core_ac2["m4"])
-    par["fmir"] = pole_hz(mirror_ac["fr"], mirror_ac["mm"])
+    # poles, each following the current of its block: power law each side of I0
+    def law(tables, column, ratios=POLE_POINTS):
+        return pole_law({tag: pole_hz(tables[tag]["fr"], tables[tag][column]) for tag in ratios}, ratios)
+
+    def store(name, suffix, values):
+        par[name], par[f"{name}_lo{suffix}"], par[f"{name}_hi{suffix}"] = values
+
+    u = {"lo": -POLE_U, "mid": 0.0, "hi": POLE_U}
+    for name, column, tag in (("fgi", "m1", "gi"), ("fgv", "m2", "gv"), ("fgw", "m2p", "gw")):
+        level = {k: float(np.polyval([par[f"{tag}{n}"] for n in range(GM_DEGREE, -1, -1)], v)) for k, v in u.items()}
+        low, high = sorted(("lo", "hi"), key=lambda k: level[k])
+        tables = {"lo": gm_ac[low], "mid": gm_ac["mid"], "hi": gm_ac[high]}
+        ratios = {"lo": level[low] / level["mid"], "mid": 1.0, "hi": level[high] / level["mid"]}
+        store(name, "", law(tables, column, ratios))
+    for name, file, column in (("f4x", "ac1", "m4"), ("f6x", "ac1", "m6"), ("f4y", "ac2", "m4")):
+        for n in (1, 2):
+            tables = {k: core_ac[(file, CORE_POINTS_AC[f"i{n}{k}"])] for k in POLE_POINTS}
+            par[name], par[f"{name}_lo{n}"], par[f"{name}_hi{n}"] = law(tables, column)
+    store("fmir", "", law(mirror_ac, "mm"))
     par["ftia"] = pole_hz(tia_ac["fr"], tia_ac["mo"])
+    par["imin"] = RATIO_FLOOR
     return par, worst
 
 
@@ -279,28 +356,43 @@ def characterise(directory):
 
     # core first: it sets the node voltages that the other blocks see
     run_block(directory, "core", dict(base, SPAN=SPAN * 0.8, POINTS=CORE_POINTS), init_dir)
-    op = read_table(path("core_op.dat"), ["vi1", "vi2", "vd3", "vi5", "vo6"], rows=1)
+    op = read_table(path("core_op.dat"), ["vi1", "vi2", "vd3", "vi5", "vo6", "ci3"], rows=1)
     core = read_table(path("core.dat"), ["ci1", "ci2", "ci3", "ci5", "ci4", "ci6"], rows=CORE_POINTS ** 2)
-    core_ac1 = read_table(path("core_ac1.dat"), ["fr", "m4", "m6"])
-    core_ac2 = read_table(path("core_ac2.dat"), ["fr", "m4"])
     held = dict(base, V_D3=f"{op['vd3'][0]:.6g}", V_I5=f"{op['vi5'][0]:.6g}")
+
+    # core poles at the centre and with either input current off it
+    i3 = float(op["ci3"][0])
+    points = {f"{r1:g}_{r2:g}": (r1, r2) for r1, r2 in CORE_POINTS_AC.values()}
+    alters = lambda r: (f"alter Ii1 dc = {r[0] * i3:.9g}", f"alter Ii2 dc = {r[1] * i3:.9g}")  # noqa: E731
+    runs = ac_runs(points, alters, (
+        ("alter @Ii1[acmag] = 1\nalter @Ii2[acmag] = 0", "core_ac1", (("m4", "i(vo4)"), ("m6", "i(vm6)"))),
+        ("alter @Ii1[acmag] = 0\nalter @Ii2[acmag] = 1", "core_ac2", (("m4", "i(vo4)"),))))
+    run_block(directory, "core_ac", dict(base, NODESET=read_nodeset(path("core_nodes.raw")), RUNS=runs), init_dir)
+    core_ac = {}
+    for tag, point in points.items():
+        core_ac[("ac1", point)] = read_table(path(f"core_ac1_{tag}.dat"), ["fr", "m4", "m6"])
+        core_ac[("ac2", point)] = read_table(path(f"core_ac2_{tag}.dat"), ["fr", "m4"])
 
     run_block(directory, "i0gen", held, init_dir)
     i0gen = read_table(path("i0gen.dat"), ["ci3", "ci5", "ci0p"], rows=1)
     i0 = float(i0gen["ci3"][0])
 
     steps = int(round(2 * SPAN / GM_STEP)) + 1
+    points = {"lo": -POLE_U, "mid": 0.0, "hi": POLE_U}
+    runs = ac_runs(points, lambda u: (f"alter Vu dc = {u:.6g}",), (
+        ("", "gm_ac", (("m1", "i(vh1)"), ("m2", "i(vh2)"), ("m2p", "i(vh2p)"))),))
     run_block(directory, "gm", dict(held, XFS=XFS, YFS=YFS, LR_I=lr_i, LR_V=lr_v, SPAN=SPAN,
-                                    SPAN_END=SPAN + GM_STEP / 2, STEP=GM_STEP,
+                                    SPAN_END=SPAN + GM_STEP / 2, STEP=GM_STEP, POLE_U=f"{POLE_U:g}", RUNS=runs,
                                     V_I1=f"{op['vi1'][0]:.6g}", V_I2=f"{op['vi2'][0]:.6g}"), init_dir)
     gm = read_table(path("gm.dat"), ["u", "ci1", "ci2", "ci2p"], rows=steps)
-    gm_ac = read_table(path("gm_ac.dat"), ["fr", "m1", "m2", "m2p"])
+    gm_ac = {tag: read_table(path(f"gm_ac_{tag}.dat"), ["fr", "m1", "m2", "m2p"]) for tag in points}
 
     lo, hi, st = I6_RANGE
-    run_block(directory, "mirror", dict(held, I0=f"{i0:.6g}", LO=f"{lo * i0:.6g}",
-                                        HI=f"{(hi + st / 2) * i0:.6g}", STEP=f"{st * i0:.6g}"), init_dir)
+    runs = ac_runs(POLE_POINTS, lambda r: (f"alter Ii6 dc = {r * i0:.9g}",), (("", "mirror_ac", (("mm", "i(vmo)"),)),))
+    run_block(directory, "mirror", dict(held, I0=f"{i0:.6g}", LO=f"{lo * i0:.6g}", HI=f"{(hi + st / 2) * i0:.6g}",
+                                        STEP=f"{st * i0:.6g}", POLE_SHARE=f"{POLE_SHARE:g}", RUNS=runs), init_dir)
     mirror = read_table(path("mirror.dat"), ["ci6", "cmo", "vin"], rows=int(round((hi - lo) / st)) + 1)
-    mirror_ac = read_table(path("mirror_ac.dat"), ["fr", "mm"])
+    mirror_ac = {tag: read_table(path(f"mirror_ac_{tag}.dat"), ["fr", "mm"]) for tag in POLE_POINTS}
 
     lo, hi, st = TIA_RANGE
     run_block(directory, "tia", dict(held, C_N=C_N, LO=f"{lo * i0:.6g}", HI=f"{(hi + st / 2) * i0:.6g}",
@@ -308,7 +400,7 @@ def characterise(directory):
     tia = read_table(path("tia.dat"), ["ciout", "vo", "vn"], rows=int(round((hi - lo) / st)) + 1)
     tia_ac = read_table(path("tia_ac.dat"), ["fr", "mo"])
 
-    par, worst = fit_blocks(i0gen, core, gm, gm_ac, core_ac1, core_ac2, mirror, mirror_ac, tia, tia_ac)
+    par, worst = fit_blocks(i0gen, core, gm, gm_ac, core_ac, mirror, mirror_ac, tia, tia_ac)
     for name, value in worst.items():
         print(f"fit_{name}_pct = {100 * value:.4g}")
     return write_inc(path("model.inc"), par, os.environ.get("SIGNOFF_CORNER", "unnamed"))

@@ -1,5 +1,5 @@
 * ======================================================================================================
-* core.sp: rw_core static surfaces and poles, mirror as load
+* core.sp: rw_core static surfaces, mirror as load
 * ======================================================================================================
 .include @HEADER@
 .include @NETLIST@
@@ -50,6 +50,11 @@ let ci4 = i(vo4)
 let ci6 = i(vm6)
 wrdata core_op.dat ci3 ci5 ci4 ci6 vi1 vi2 vd3 vi5 vo6
 
+* node voltages: the pole runs start from them
+set filetype=ascii
+write core_nodes.raw
+set filetype=binary
+
 * surfaces: I1 and I2 each over I0 +- @SPAN@ I0
 let lo = (1 - @SPAN@)*i0v
 let st = 2*@SPAN@*i0v/(@POINTS@ - 1)
@@ -63,20 +68,5 @@ let ci4 = i(vo4)
 let ci6 = i(vm6)
 wrdata core.dat ci1 ci2 ci3 ci5 ci4 ci6
 
-* poles at the centre: from I1, then from I2
-alter Ii1 dc = $i0s
-alter Ii2 dc = $i0s
-alter @Ii1[acmag] = 1
-ac dec 10 10k 100meg
-let fr = real(frequency)
-let m4 = mag(i(vo4))
-let m6 = mag(i(vm6))
-wrdata core_ac1.dat fr m4 m6
-alter @Ii1[acmag] = 0
-alter @Ii2[acmag] = 1
-ac dec 10 10k 100meg
-let fr = real(frequency)
-let m4 = mag(i(vo4))
-wrdata core_ac2.dat fr m4
 .endc
 .end

@@ -44,13 +44,8 @@ let ci2 = -i(vh2)
 let ci2p = -i(vh2p)
 wrdata gm.dat u ci1 ci2 ci2p
 
-* poles at u = 0
+* poles at u = 0 and u = +-@POLE_U@
 alter @Vu[acmag] = 1
-ac dec 10 10k 100meg
-let fr = real(frequency)
-let m1 = mag(i(vh1))
-let m2 = mag(i(vh2))
-let m2p = mag(i(vh2p))
-wrdata gm_ac.dat fr m1 m2 m2p
+@RUNS@
 .endc
 .end

@@ -1,5 +1,5 @@
 * ======================================================================================================
-* mirror.sp: rw_mirror ratio against its input current, and pole
+* mirror.sp: rw_mirror ratio and poles against its input current
 * ======================================================================================================
 .include @HEADER@
 .include @NETLIST@
@@ -30,10 +30,8 @@ let cmo = -i(vmo)
 let vin = v(in)
 wrdata mirror.dat ci6 cmo vin
 
+* poles at I0 and I0 +- @POLE_SHARE@ I0
 alter @Ii6[acmag] = 1
-ac dec 10 10k 100meg
-let fr = real(frequency)
-let mm = mag(i(vmo))
-wrdata mirror_ac.dat fr mm
+@RUNS@
 .endc
 .end

@@ -9,6 +9,9 @@
 `define septic(a0, a1, a2, a3, a4, a5, a6, a7, x) \
     ((a0) + (x)*((a1) + (x)*((a2) + (x)*((a3) + (x)*((a4) + (x)*((a5) + (x)*((a6) + (x)*(a7))))))))
 
+// pole factor of a current r over i0: r^lo below i0, r^hi above, r held at imin or more
+`define follow(r, lo, hi) pow(max(r, imin), ((r) < 1.0) ? (lo) : (hi))
+
 // first-order lag: V(node) follows target with its pole at f
 `define lag(node, target, f) \
     I(node) <+ V(node) - (target); \
@@ -106,17 +109,42 @@ module rhowatt_model(isp, isn, vsp, vsn, vref, out);
     (*type="instance"*) parameter real tc   = 0.0;
     (*type="instance"*) parameter real rout = 10.0 from (0:inf);
 
-    // ---- poles (Hz)
-    (*type="instance"*) parameter real fgi  = 1e6 from (0:inf);
-    (*type="instance"*) parameter real fgv  = 1e6 from (0:inf);
-    (*type="instance"*) parameter real fgw  = 1e6 from (0:inf);
-    (*type="instance"*) parameter real f4x  = 1e6 from (0:inf);
-    (*type="instance"*) parameter real f4y  = 1e6 from (0:inf);
-    (*type="instance"*) parameter real f6x  = 1e6 from (0:inf);
-    (*type="instance"*) parameter real fmir = 1e6 from (0:inf);
-    (*type="instance"*) parameter real ftia = 1e6 from (0:inf);
+    // ---- poles at i0 (Hz), and their exponents against the block's current below and above i0
+    (*type="instance"*) parameter real fgi     = 1e6 from (0:inf);
+    (*type="instance"*) parameter real fgi_lo  = 0.0;
+    (*type="instance"*) parameter real fgi_hi  = 0.0;
+    (*type="instance"*) parameter real fgv     = 1e6 from (0:inf);
+    (*type="instance"*) parameter real fgv_lo  = 0.0;
+    (*type="instance"*) parameter real fgv_hi  = 0.0;
+    (*type="instance"*) parameter real fgw     = 1e6 from (0:inf);
+    (*type="instance"*) parameter real fgw_lo  = 0.0;
+    (*type="instance"*) parameter real fgw_hi  = 0.0;
+    (*type="instance"*) parameter real fmir    = 1e6 from (0:inf);
+    (*type="instance"*) parameter real fmir_lo = 0.0;
+    (*type="instance"*) parameter real fmir_hi = 0.0;
+    (*type="instance"*) parameter real ftia    = 1e6 from (0:inf);
 
-    real u, w, p4, q4, p6, i4n, i6n, iout;
+    // ---- core poles at i0 (Hz), exponents against I1 (suffix 1) and I2 (suffix 2)
+    (*type="instance"*) parameter real f4x     = 1e6 from (0:inf);
+    (*type="instance"*) parameter real f4x_lo1 = 0.0;
+    (*type="instance"*) parameter real f4x_hi1 = 0.0;
+    (*type="instance"*) parameter real f4x_lo2 = 0.0;
+    (*type="instance"*) parameter real f4x_hi2 = 0.0;
+    (*type="instance"*) parameter real f6x     = 1e6 from (0:inf);
+    (*type="instance"*) parameter real f6x_lo1 = 0.0;
+    (*type="instance"*) parameter real f6x_hi1 = 0.0;
+    (*type="instance"*) parameter real f6x_lo2 = 0.0;
+    (*type="instance"*) parameter real f6x_hi2 = 0.0;
+    (*type="instance"*) parameter real f4y     = 1e6 from (0:inf);
+    (*type="instance"*) parameter real f4y_lo1 = 0.0;
+    (*type="instance"*) parameter real f4y_hi1 = 0.0;
+    (*type="instance"*) parameter real f4y_lo2 = 0.0;
+    (*type="instance"*) parameter real f4y_hi2 = 0.0;
+
+    // ---- least current over i0 that a pole follows
+    (*type="instance"*) parameter real imin    = 0.05 from (0:1];
+
+    real u, w, p4, q4, p6, i4n, i6n, iout, i1n, i2n;
 
     analog begin
         // inputs over full scale
@@ -124,14 +152,16 @@ module rhowatt_model(isp, isn, vsp, vsn, vref, out);
         w = V(vsp, vsn)/yfs;
 
         // transconductors: I1 = I0 - i1, I2 = I2' = I0 + i2
-        `lag(q1,  `septic(gi0, gi1, gi2, gi3, gi4, gi5, gi6, gi7, u), fgi)
-        `lag(q2,  `septic(gv0, gv1, gv2, gv3, gv4, gv5, gv6, gv7, w), fgv)
-        `lag(q2p, `septic(gw0, gw1, gw2, gw3, gw4, gw5, gw6, gw7, w), fgw)
+        `lag(q1,  `septic(gi0, gi1, gi2, gi3, gi4, gi5, gi6, gi7, u), fgi*`follow(V(q1), fgi_lo, fgi_hi))
+        `lag(q2,  `septic(gv0, gv1, gv2, gv3, gv4, gv5, gv6, gv7, w), fgv*`follow(V(q2), fgv_lo, fgv_hi))
+        `lag(q2p, `septic(gw0, gw1, gw2, gw3, gw4, gw5, gw6, gw7, w), fgw*`follow(V(q2p), fgw_lo, fgw_hi))
 
-        // core inputs behind the core's own poles
-        `lag(q1x, V(q1), f4x)
-        `lag(q2y, V(q2), f4y)
-        `lag(q1s, V(q1), f6x)
+        // core inputs behind the core's own poles, which follow I1 and I2
+        i1n = V(q1);
+        i2n = V(q2);
+        `lag(q1x, V(q1), f4x*`follow(i1n, f4x_lo1, f4x_hi1)*`follow(i2n, f4x_lo2, f4x_hi2))
+        `lag(q2y, V(q2), f4y*`follow(i1n, f4y_lo1, f4y_hi1)*`follow(i2n, f4y_lo2, f4y_hi2))
+        `lag(q1s, V(q1), f6x*`follow(i1n, f6x_lo1, f6x_hi1)*`follow(i2n, f6x_lo2, f6x_hi2))
 
         // core: I4 = I1*I2/I3, I6 = I1*I5/I3, each with its inversion term
         p4 = V(q1x) - 1.0;
@@ -145,7 +175,7 @@ module rhowatt_model(isp, isn, vsp, vsn, vref, out);
                      `cubic(c6_02, c6_12, c6_22, c6_32, p6), `cubic(c6_03, c6_13, c6_23, c6_33, p6), q4);
 
         // mirror: sinks I6*ratio from N
-        `lag(q6, i6n*`cubic(m0, m1, m2, m3, i6n - 1.0), fmir)
+        `lag(q6, i6n*`cubic(m0, m1, m2, m3, i6n - 1.0), fmir*`follow(i6n, fmir_lo, fmir_hi))
 
         // summing node N and TIA
         iout = i4n + i0p/i0 - V(q6) - V(q2p);

@@ -67,6 +67,52 @@ def test_pole_of_one_lag():
         ch.pole_hz(f, np.ones_like(f))
 
 
+# ---- poles against current
+
+def test_power_law_recovered_each_side():
+    ratios = {"lo": 0.36, "mid": 1.0, "hi": 1.64}
+    poles = {"lo": 3e6 * 0.36 ** 1.5, "mid": 3e6, "hi": 3e6 * 1.64 ** 0.9}
+    mid, lo, hi = ch.pole_law(poles, ratios)
+    assert (mid, lo, hi) == pytest.approx((3e6, 1.5, 0.9), rel=1e-12)
+    r = np.array([0.2, 0.5, 1.0, 1.3, 1.8])
+    expected = np.where(r < 1, r ** 1.5, r ** 0.9)
+    assert ch.follow(r, lo, hi) == pytest.approx(expected, rel=1e-12)
+
+
+def test_falling_pole_gives_negative_exponent():
+    assert ch.pole_exponent(0.36, 4.96e6 * 1.0, 3.02e6) < 0
+    assert ch.pole_exponent(1.64, 3.02e6 * 1.64 ** -0.3, 3.02e6) == pytest.approx(-0.3, rel=1e-12)
+
+
+def test_floor_holds():
+    r = np.array([-1.0, 0.0, 0.01, ch.RATIO_FLOOR])
+    factor = ch.follow(r, 1.5, 0.9)
+    assert factor == pytest.approx(np.full(4, ch.RATIO_FLOOR ** 1.5), rel=1e-12)
+    assert np.all(factor > 0)
+
+
+@pytest.mark.parametrize("ratio, pole, mid", [(1.0, 2e6, 2e6), (0.36, 0.0, 2e6), (1.64, 2e6, -1.0)])
+def test_exponent_needs_an_off_centre_point_and_positive_poles(ratio, pole, mid):
+    with pytest.raises(ch.CharError):
+        ch.pole_exponent(ratio, pole, mid)
+
+
+def test_middle_point_must_be_the_centre():
+    with pytest.raises(ch.CharError, match="middle"):
+        ch.pole_law({"lo": 1e6, "mid": 2e6, "hi": 3e6}, {"lo": 0.36, "mid": 1.1, "hi": 1.64})
+
+
+def test_nodeset_from_an_operating_point(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text("Title: t\nPlotname: Operating Point\nFlags: real\nNo. Variables: 3\nNo. Points: 1\n"
+                   "Variables:\n\t0\tv(a)\tvoltage\n\t1\tv(xcore.g1)\tvoltage\n\t2\ti(vm3)\tcurrent\n"
+                   "Values:\n 0\t1.25\n\t0.5\n\t1e-06\n")
+    assert ch.read_nodeset(str(raw)) == "v(a)=1.25 v(xcore.g1)=0.5"
+    raw.write_text("Title: t\nNo. Variables: 3\nVariables:\n\t0\tv(a)\tvoltage\nValues:\n 0\t1.25\n")
+    with pytest.raises(ch.CharError):
+        ch.read_nodeset(str(raw))
+
+
 def test_unset_placeholder_fails():
     with pytest.raises(ch.CharError, match="V_D3"):
         ch.fill(".include @HEADER@\nVh3 i3 0 @V_D3@\n", {"HEADER": "h.spice"})
@@ -110,6 +156,52 @@ def test_points_must_match():
     shifted["xin"] = shifted["xin"] + 1e-3
     with pytest.raises(model.CompareError):
         model.worst_error(shifted, grid("model_grid_channel.dat"))
+
+
+# ---- bandwidth
+
+def lag_db(freq, *poles):
+    return -10 * np.log10(np.prod([1 + (freq / p) ** 2 for p in poles], axis=0))
+
+
+def test_bandwidth_of_one_lag():
+    f = np.logspace(2, 8, 241)
+    assert model.bandwidth_hz(f, 7.6 + lag_db(f, 9.5e5)) == pytest.approx(9.5e5, rel=5e-3)
+
+
+def test_bandwidth_after_a_peak():
+    f = np.logspace(2, 8, 241)
+    s = 2j * np.pi * f
+    w0, q = 2 * np.pi * 1e6, 2.0
+    db = 20 * np.log10(np.abs(w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)))
+    bw = model.bandwidth_hz(f, db)
+    assert db.max() > 5.0
+    assert bw > 1e6
+    assert np.interp(bw, f, db) == pytest.approx(-3.0, abs=0.05)
+
+
+def test_no_fall_fails():
+    f = np.logspace(2, 8, 241)
+    with pytest.raises(model.CompareError):
+        model.bandwidth_hz(f, np.zeros_like(f))
+
+
+@pytest.mark.parametrize("first, second", [(4.0e5, 9.0e5), (9.0e5, 4.0e5)])
+def test_lower_of_two_cases_in_both_orders(first, second):
+    f = np.logspace(2, 8, 241)
+    curves = {"x_yp": lag_db(f, first), "x_yn": lag_db(f, second),
+              "y_xp": lag_db(f, 2 * second), "y_xn": lag_db(f, 2 * first)}
+    bw = model.bandwidths(f, curves)
+    assert bw["bw_i_khz"] == pytest.approx(400.0, rel=5e-3)
+    assert bw["bw_v_khz"] == pytest.approx(800.0, rel=5e-3)
+
+
+def test_ac_deck_holds_each_case():
+    text = "\n".join(model.ac_control("model"))
+    for name, driven, held, value in model.AC_CASES:
+        assert f"alter {held} dc = {value}" in text
+        assert f"wrdata model_ac_{name}.dat db" in text
+    assert text.count(model.AC_SWEEP) == 4
 
 
 # ---- bad data

@@ -37,27 +37,27 @@ rw_i0gen (`scripts/run_block.sh benches/blocks/rw_i0gen.sp CORNER`):
 
 | corner | I0 (uA) | I3 err (%) | I0' err (%) | pm (deg) | I3 sink VDS-VDSAT (V) | I3 cascode (V) | vbp unit (V) |
 |---|---|---|---|---|---|---|---|
-| typ (tt, 3.3 V, 27 C) | 0.9997 | 0.01822 | 0.0781 | 86.17 | 0.1803 | 0.1271 | 0.2804 |
-| slow_cold (ss, 3.0 V, 0 C, wcs) | 0.7523 | 0.004862 | 0.04231 | 85.3 | 0.1911 | 0.1488 | 0.3189 |
-| fast_hot (ff, 3.6 V, 85 C, bcs) | 1.523 | 0.1561 | 0.2939 | 87.47 | 0.1574 | 0.08004 | 0.1985 |
-| ss, 3.0 V, 85 C (wcs) | 0.9153 | 0.03979 | 0.07299 | 86.99 | 0.1713 | 0.09854 | 0.2543 |
-| ff, 3.0 V, 85 C (bcs) | 1.524 | 0.1567 | 0.1964 | 87.45 | 0.1573 | 0.08017 | 0.1972 |
-| ff, 3.6 V, 0 C (bcs) | 1.253 | 0.01976 | 0.1635 | 86.08 | 0.1776 | 0.1356 | 0.2744 |
-| ss, 3.0 V, 0 C, rhigh and MIM bcs | 1.253 | 0.0195 | 0.05751 | 86.47 | 0.174 | 0.1334 | 0.2666 |
-| ff, 3.6 V, 85 C, rhigh and MIM wcs | 0.9149 | 0.0441 | 0.2219 | 86.69 | 0.174 | 0.1009 | 0.2617 |
+| typ (tt, 3.3 V, 27 C) | 0.9997 | -0.1615 | -0.1018 | 86.17 | 0.1804 | 0.1271 | 0.2804 |
+| slow_cold (ss, 3.0 V, 0 C, wcs) | 0.7523 | -0.08019 | -0.04278 | 85.3 | 0.1912 | 0.1488 | 0.3189 |
+| fast_hot (ff, 3.6 V, 85 C, bcs) | 1.523 | -0.9392 | -0.8026 | 87.47 | 0.1587 | 0.0797 | 0.1985 |
+| ss, 3.0 V, 85 C (wcs) | 0.9153 | -0.3745 | -0.3415 | 86.99 | 0.1717 | 0.09842 | 0.2543 |
+| ff, 3.0 V, 85 C (bcs) | 1.524 | -0.943 | -0.9039 | 87.44 | 0.1585 | 0.07983 | 0.1972 |
+| ff, 3.6 V, 0 C (bcs) | 1.253 | -0.1198 | 0.0238 | 86.08 | 0.1777 | 0.1355 | 0.2744 |
+| ss, 3.0 V, 0 C, rhigh and MIM bcs | 1.253 | -0.161 | -0.123 | 86.47 | 0.1742 | 0.1334 | 0.2666 |
+| ff, 3.6 V, 85 C, rhigh and MIM wcs | 0.9149 | -0.2953 | -0.1179 | 86.69 | 0.1743 | 0.1008 | 0.2617 |
 
 rw_gm (`scripts/run_block.sh benches/blocks/rw_gm.sp CORNER`):
 
 | corner | GM_I nl (%) | GM_V nl (%) | GM_I copy (%) | shunt drain max (V) | least loop gain (dB) | least pm (deg) |
 |---|---|---|---|---|---|---|
-| typ (tt, 3.3 V, 27 C) | 0.01642 | 0.01328 | 0.05266 | 0.4074 | 52.61 | 70.87 |
-| slow_cold (ss, 3.0 V, 0 C, wcs) | 0.008671 | 0.006363 | 0.03385 | 0.3931 | 57.03 | 70.47 |
-| fast_hot (ff, 3.6 V, 85 C, bcs) | 0.134 | 0.1394 | 0.2617 | 0.4384 | 35.05 | 72.43 |
-| ss, 3.0 V, 85 C (wcs) | 0.03112 | 0.02843 | 0.08359 | 0.4247 | 47.68 | 71.44 |
-| ff, 3.0 V, 85 C (bcs) | 0.1341 | 0.1394 | 0.2617 | 0.4384 | 35.05 | 72.43 |
-| ff, 3.6 V, 0 C (bcs) | 0.01727 | 0.01407 | 0.05784 | 0.4029 | 52.33 | 70.71 |
-| ss, 3.0 V, 0 C, rhigh and MIM bcs | 0.02052 | 0.01722 | 0.07355 | 0.4054 | 51.94 | 70.99 |
-| ff, 3.6 V, 85 C, rhigh and MIM wcs | 0.03743 | 0.03144 | 0.07708 | 0.422 | 44.68 | 71.19 |
+| typ (tt, 3.3 V, 27 C) | 0.0134 | 0.01115 | 0.04114 | 0.4077 | 55.5 | 70.95 |
+| slow_cold (ss, 3.0 V, 0 C, wcs) | 0.007813 | 0.005744 | 0.02963 | 0.3933 | 58.54 | 70.59 |
+| fast_hot (ff, 3.6 V, 85 C, bcs) | 0.0789 | 0.09962 | 0.1467 | 0.4411 | 42.14 | 72.49 |
+| ss, 3.0 V, 85 C (wcs) | 0.02213 | 0.02213 | 0.0564 | 0.4255 | 52.71 | 71.57 |
+| ff, 3.0 V, 85 C (bcs) | 0.07891 | 0.09962 | 0.1467 | 0.4411 | 42.14 | 72.48 |
+| ff, 3.6 V, 0 C (bcs) | 0.01417 | 0.01189 | 0.04617 | 0.4032 | 55.17 | 70.84 |
+| ss, 3.0 V, 0 C, rhigh and MIM bcs | 0.01735 | 0.01499 | 0.06021 | 0.4057 | 54.8 | 71.12 |
+| ff, 3.6 V, 85 C, rhigh and MIM wcs | 0.02536 | 0.02301 | 0.04778 | 0.4227 | 48.86 | 71.32 |
 
 rw_tia (`scripts/run_block.sh benches/blocks/rw_tia.sp CORNER`):
 
@@ -102,8 +102,9 @@ The channel's loops at the crossings, the least margin of each loop group (deg):
 - The TIA's least margin in its block bench, with 0.5 pF on n, is 49 deg at fast_hot and at ff, 3.0 V,
   85 C, under the 60 deg design line; in the channel, with N's own capacitance, it keeps 62.4 deg or more at
   those corners (loops).
-- The GM's FVF loop gain is 35 dB at ff and 85 C against the plan's 40 dB (signoff/pending,
-  budget-gm-loop-gain); its nonlinearity stays within its share there (0.134% over +-FS).
+- The GM's FVF loop gain is least at ff and 85 C, 42.1 dB against the plan's 40 dB, with the input
+  sinks' cascodes at 4u/2u (it read 35 dB with 1u/1u); its nonlinearity stays within its share there
+  (0.100 % over +-FS). The rw_gm and rw_i0gen tables are from runs on the tree with those cascodes.
 - A block bench's supply feeds only its own ideal sources and cascoded cells, so ff at 3.0 V and
   85 C reads as fast_hot to three or four digits in every block; the channel's loops bench is the run
   where the supply matters.

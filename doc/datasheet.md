@@ -168,10 +168,12 @@ vbpc while no I0 flows; start-up is armed only while pd is low. The table gives 
 | figure (rw_i0gen.sp) | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | I0 (uA) | 0.9997 | 0.7523 | 1.5234 |
-| I3, I5 error / I0' error (%) | 0.018 / 0.078 | 0.005 / 0.042 | 0.156 / 0.294 |
+| I3 error / I0' error (%) | -0.16 / -0.10 | -0.08 / -0.04 | -0.94 / -0.80 |
 | I0 loop phase margin (deg), crossover (kHz) | 86.2, 183 | 85.3, 186 | 87.5, 158 |
 | supply, on (uA) | 16.4 | 12.4 | 24.9 |
-| I0 within 1 % from the ramp's start / pd release (us) | 10.8 / 5.1 | 11.6 / 5.4 | 10.5 / 5.4 |
+| I0 within 1 % from the ramp's start / pd release (us) | 10.8 / 5.0 | 11.6 / 5.4 | 10.5 / 5.4 |
+
+The copies' errors follow the GMs' own bias shift (section 7.2), which the slopes and the offset cancel.
 
 ### 7.2 Transconductors (rw_gm, GM_I and GM_V)
 
@@ -185,15 +187,17 @@ differ).
 
 | figure (rw_gm.sp) | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| gain error against R (%) | -0.30 / -0.22 | -0.22 / -0.16 | -0.89 / -0.65 |
-| residual over +-0.8 FS (% FS) | 0.007 / 0.006 | 0.004 / 0.003 | 0.054 / 0.053 |
-| FVF loop gain, u = +-1, side at 0.2 I0 (dB) | 52.6 / 57.2 | 57.0 / 62.2 | 35.0 / 37.9 |
-| FVF phase margin, least (deg) | 70.9 | 70.5 | 72.4 |
-| output -3 dB, least (MHz) | 0.55 | 0.53 | 0.55 |
-| supply per cell (uA) | 4.0 | 3.0 | 6.1 |
+| gain error against R (%) | -0.28 / -0.20 | -0.21 / -0.15 | -0.60 / -0.45 |
+| residual over +-0.8 FS (% FS) | 0.006 / 0.005 | 0.003 / 0.003 | 0.032 / 0.037 |
+| FVF loop gain, least over u = 0 and +-1 (dB) | 55.5 / 61.3 | 58.5 / 64.6 | 42.1 / 45.7 |
+| FVF phase margin, least (deg) | 75.1 / 70.9 | 74.6 / 70.6 | 76.7 / 72.5 |
+| output -3 dB, least (MHz) | 0.55 / 0.77 | 0.53 / 0.72 | 0.54 / 0.79 |
 
-The plan's budgets of 40 dB FVF loop gain and a 2 MHz GM pole are missed (section 12); the channel's
-bandwidth rows hold with twice their margin at slow_cold.
+The loop gain is least at u = +-1 on the side whose shunt carries 0.2 I0, where the input device's drain
+sits lowest. The input sink's cascode is 4u/2u so that it stays out of triode there; the shunt line's
+replica in the I0 generator has the same cascode, so I3, I5 and I0' follow the small bias shift it
+brings. Each GM draws 4 I0 from vdd, its two 2 I0 sources. The plan's budget of a 2 MHz GM pole is missed
+(section 12); the channel's bandwidth rows hold with twice their margin at slow_cold.
 
 ### 7.3 Translinear core (rw_core)
 
@@ -406,9 +410,72 @@ TopMetal2 on each drawn GDS (`make rules`).
 
 ## 10. Behavioural model
 
-model/rhowatt.va is the channel's Verilog-A model, compiled by OpenVAF. It composes each block's static
-curve as characterised by model/characterise.py at the run's corner and the chain's poles as first-order
-lags on internal nodes.
+### 10.1 Equations
+
+model/rhowatt.va is the channel's Verilog-A model, compiled by OpenVAF (`make model`). It is written in
+continuous time only. Each block is its characterised static curve, and the chain's poles are
+first-order lags, each a ddt on an internal node. With u = x/100 mV and w = y/200 mV the model computes
+
+    I1 = I0*G_I(u),   I2 = I0*G_V(w),   I2' = I0*G_V'(w)                       (degree-7 polynomials)
+    I4 = I1*I2/I3 + I0*P4(I1/I0 - 1, I2/I0 - 1)                               (P4 cubic in each)
+    I6 = I1*I5/I3 + I0*P6(I1/I0 - 1, I2/I0 - 1)
+    Iout = I4 + I0' - I6*M(I6/I0 - 1) - I2'                                    (M cubic)
+    out - vref = Vos - Rt*Iout*(1 + tq*j + tc*j^2),   j = Iout/I0
+
+where P4 and P6 hold the core's inversion and drain-voltage terms. They are added to the translinear
+product rather than multiplied into it, because a multiplied cubic left 0.9 % of I0 near I1 or
+I2 = 0.12 I0 and the added form leaves 0.014 %. The model draws no current at its inputs, as the
+channel's inputs are MOS gates, and it is valid within +-1.1 FS on either input.
+
+### 10.2 Characterisation
+
+model/characterise.py runs five block decks (model/*.sp) inside each run of the model and thd benches,
+at that run's corner and on the netlists that signoff gives the run, so the core and the mirror are
+their extractions. Benches share no results and nothing is cached. The core runs first, with the real
+I0 generator on i3 and i5 and the real mirror on o6, and sets the node voltages that the other decks
+hold (the GM outputs at the core's input levels, N at 0.6 V). Every sweep covers +-1.1 FS. A fit whose
+residual exceeds its limit, an ngspice error or a short table stops the bench with an error.
+
+### 10.3 Agreement with the transistors
+
+The model bench runs the model and the transistor channel over the 9x9 grid at +-80 % FS and along the
+four full-scale edges in the same run. The table gives its figures from
+`signoff sim signoff/rhowatt.toml model --corner C` on the present tree, before the whole sign-off run.
+
+| figure | limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| model against transistors, grid (% FS) | <= 0.5 | 0.039 | 0.035 | 0.101 |
+| model against transistors, full-scale edges (% FS) | <= 0.5 | 0.074 | 0.064 | 0.152 |
+| gain k, model / transistors (1/V) | | 14.994 / 14.992 | 14.995 / 14.993 | 14.933 / 14.923 |
+| bench run time (min) | | 4.4 | 3.6 | 3.2 |
+
+### 10.4 THD
+
+The thd bench characterises the blocks, runs the model with a 10 kHz sine at 80 % FS on one input and
+the other at +FS and at -FS DC, and takes the THD (harmonics 2 to 10) of a coherent record of four
+periods at 256 points a period by FFT (benches/fft.py, which refuses a record that is not coherent).
+The same run also sweeps the transistor channel and the model by .dc through 64 phases of one period
+(the static-THD deck), so that the model's THD is tied to the transistors'. The table gives the figures
+of `signoff sim signoff/rhowatt.toml thd --corner C` on the present tree.
+
+| figure | limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| THD, sine on x, model (%) | <= 1 | 0.103 | 0.106 | 0.084 |
+| THD, sine on y, model (%) | <= 1 | 0.086 | 0.100 | 0.076 |
+| static THD, sine on x, transistors (%) | <= 1 | 0.118 | 0.118 | 0.078 |
+| static THD, sine on y, transistors (%) | <= 1 | 0.102 | 0.113 | 0.048 |
+| largest model-to-transistor THD difference (% points) | <= 0.2 | 0.015 | 0.013 | 0.031 |
+
+### 10.5 Long PWM-ripple records
+
+`make records` runs the model bench at typ and then benches/records.py on that run's model and
+netlists. The record is a charger at 500 kHz: x at +50 % FS with a +-20 % FS triangle of inductor
+ripple, y at +50 % FS with a +-5 % FS triangle a quarter period behind. The model runs 2 ms with the
+current reversed at 1 ms, and both the model and the transistor channel run the same 40 us. The
+average power error is the mean of out - vref against the mean of K*x*y after 20 us of settling, in %
+FS. The table gives the figures of that run.
+
+RECORDS_TABLE
 
 ## 11. Verification
 
@@ -452,6 +519,12 @@ fail its row. The table lists them.
 | the TIA's compensation capacitor dropped | rw_tia_no_cc.patch | stability_tia |
 | one core unit's gate wired to the wrong loop gate in the layout | rw_core_wrong_gate.patch | LVS of rw_core |
 | M4 cut to a quarter of its units | rw_core_m4_quarter.patch | a model row |
+
+### 11.5 What was not run
+
+Mismatch is sampled only in the channel (the zero bench's 30 samples), not in any block alone. The GMs,
+the I0 generator and the TIA are not drawn, so their wiring is the estimate of section 11.2. Noise is
+not simulated. The model's dynamic behaviour is not judged by any row: its poles are first-order lags.
 
 ## 12. Open items
 

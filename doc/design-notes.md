@@ -95,6 +95,40 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   wrapper (benches/loops_wrap.sp). Known-answer decks of +20 and -20 deg read within 1 deg
   (tests/test_loops.py); the TIA without CC reads -24.4 deg at typ.
 
+- **FVF loop gain short at fast_hot.** At u = +-1 the side whose shunt carries 0.2 I0 read 35.0 dB
+  (GM_I) and 37.9 dB (GM_V) against 40 (rw_gm.sp at fast_hot). Cause: there the input device's drain
+  da sits at 0.539 V, which left the 1u/1u sink cascode 37 mV out of triode and the vbn unit under it at
+  its Vdsat, so the sink's output resistance fell to about 25 Mohm against 220 Mohm from the input
+  device. Tried on copies of the cell: the cascode at 2u/2u 37.0 / 40.0 dB, 2u/1u 40.6 / 43.9 dB and
+  4u/2u 42.1 / 45.7 dB; the shunt and copies at 6u/16u (same area) 38.0 / 42.2 dB, but the input device
+  then goes into triode on the 1.8 I0 side (17 dB there). Fix: the sink cascodes MNCA, MNCB at 4u/2u,
+  with the shunt line's replica cascodes MRNC in rw_i0gen at the same size, so that I3, I5 and I0'
+  follow the bias shift it brings (-0.18 % of I0 at typ, -0.99 % at fast_hot).
+- **GM pole under 2 MHz.** The outputs' -3 dB is 0.53 to 1.57 MHz. Cause: the closed FVF loop's
+  bandwidth is gm_H*k/(2*pi*C_d), where C_d is the shunt's and its copies' gates (96 um2 each, three on
+  side b) and gm_H follows the shunt's current, 0.36 I0 at u = -0.8, so 2 MHz needs a quarter of the
+  gate area. Tried on copies of the cell: shunt and copies at half their area 1.10 MHz, a third 1.67 MHz,
+  a quarter 2.26 MHz at fast_hot but 42.7 deg of FVF margin at typ (under the 45 deg row) and a
+  mismatch budget of 7.67 / 8.13 % FS at typ / slow_cold; 16u/6u at the same area 1.02 MHz with 28 dB
+  of loop gain; a wider input device 0.65 MHz; the unused copies taken off the gate 0.75 to 0.85 MHz.
+  Not met: the channel's bandwidth rows hold at twice their limit at slow_cold with this pole.
+- **Shunt's lower drain outside 0.3-0.4 V.** The shunt's lower drain reaches 0.407 / 0.393 / 0.438 V,
+  on the side whose shunt carries 0.2 I0. Cause: ha = vbnc - VGS of the cascode, and over 0.2 to
+  1.8 I0 that VGS moves 97 / 85 / 123 mV (typ / slow_cold / fast_hot), while vbnc is fixed by the 1u/1u
+  unit at I0. Tried: the cascodes at 1.5u/1u, 1.7u/1u, 1.2u/1u, 3u/2u and 8u/2u, which move the window
+  but keep its width (0.297-0.429 V at best at fast_hot); a 16u/1u cascode in deep weak inversion on a
+  line of its own (a diode at I0 over 0.55 R0) holds 0.307-0.387 V at every corner, for one I0 of supply
+  and a new bias port in every GM. Not taken yet: the copies sit at the shunt's level by construction,
+  which is what the window protects.
+- **I0 generator's supply.** rw_i0gen draws 16 I0 at typ (16.4 uA against 8): pass device 1, OTA 2,
+  line branches 3, shunt-line replica 8 and the I0' mirror 2. Tried on copies of the cell: a replica of
+  one GM side 10.4 uA; replica units at a quarter of their W/L 10.6 uA, but e3 rose to 6.8 %; a W/L of
+  an eighth with the OTA tail halved 7.8 uA with e3 at 15 %; one GM side with the OTA tail halved and
+  the vbnc, vbpc and I0' reference branches at I0/2 7.90 uA, with e0' at 0.12 % and a mismatch budget of
+  5.73 / 6.11 % FS (from 5.44 / 5.81), about 6.7 and 7.5 % FS on the scale of the 30-sample runs against
+  8. Not taken: the channel draws 51.5 uA against its 80 uA row, and the replica's area is what holds
+  the feedthrough row.
+
 ## Phase 2: corners, mismatch, layout
 
 - **Feedthrough sigma twice its limit.** The first cut read 16.3% FS at typ against 8 (zero, 30
