@@ -10,6 +10,7 @@
 #   make test         the tests of the project's own scripts (pytest)
 #   make plots        runs grid, ac and wake at typ and draws the datasheet curves doc/plot-*.png
 #   make records      the model bench at typ, then the long PWM-ripple records on its model (outside CI)
+#   make thd-transient  the transistor channel's THD at 10 kHz in a transient, at each corner (outside CI)
 #   make check        the test command of CI: test, rules, then `signoff run` on each configuration in
 #                     signoff/, then prints signoff/pending
 CELLS := rw_gm rw_i0gen rw_core rw_mirror rw_tia
@@ -20,7 +21,7 @@ CORNERS := typ slow_cold fast_hot
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 PYTHON ?= python3
 
-.PHONY: all model netlists layout rules layout-png grid blocks test plots records signoff check clean
+.PHONY: all model netlists layout rules layout-png grid blocks test plots records thd-transient signoff check clean
 all: netlists benches/wires.sp model
 netlists: $(NETLISTS)
 
@@ -77,6 +78,12 @@ plots: netlists benches/wires.sp layout
 records: netlists benches/wires.sp layout model
 	signoff sim signoff/rhowatt.toml model --corner typ --out build/records/sim
 	$(PYTHON) benches/records.py build/records/sim/spec/model/typ build/records
+
+# The thd bench's run at each corner gives the netlists; its transistor decks then run in a transient.
+thd-transient: netlists benches/wires.sp layout model
+	@set -e; for c in $(CORNERS); do \
+	  signoff sim signoff/rhowatt.toml thd --corner $$c --out build/thd-transient/sim_$$c; \
+	  $(PYTHON) benches/thd_transient.py build/thd-transient/sim_$$c/spec/thd/$$c build/thd-transient/$$c; done
 
 # Every configuration is run whole, even when an earlier one fails; the target fails if any did.
 signoff: netlists benches/wires.sp layout

@@ -99,13 +99,14 @@ def record(path):
     return ["let vo = v(out) - v(vref)", "let xin = v(xin)", "let yin = v(yin)", f"wrdata {path} xin yin vo"]
 
 
-def deck(kind, name, circuit, osdi=None, with_tran=False):
+def deck(kind, name, circuit, osdi=None, with_tran=False, settle=SETTLE, periods=PERIODS):
     """The sine on one input, the other at +FS then at -FS: a .dc through one period of phase and,
     with_tran, a transient at 10 kHz."""
     sine, amplitude, held, fs = INPUTS[name]
     tstep = PERIOD / SAMPLES
-    tstart = SETTLE * PERIOD
-    tstop = (SETTLE + PERIODS) * PERIOD
+    tstart = settle * PERIOD
+    tstop = (settle + periods) * PERIOD
+    tran_stem = "tran" if kind == "model" else f"tran_{kind}"
     text = [f"thd {kind} {name}: 10 kHz sine at 80% FS on {sine}, {held} at +FS and -FS DC", *circuit,
             f"* phase: {PHASES} steps a period, swept by the .dc and ramped at 10 kHz in the transient",
             f"Vph ph 0 DC 0 PWL(0 0 {tstop:.9g} {PHASES * tstop / PERIOD:.9g})",
@@ -122,7 +123,7 @@ def deck(kind, name, circuit, osdi=None, with_tran=False):
             # fixed output steps from tstart; internal steps a quarter of one keep linearize exact enough
             text += [f"tran {tstep:.9g} {tstop:.9g} {tstart:.9g} {tstep / 4:.9g}",
                      "linearize v(out) v(vref) v(xin) v(yin)",
-                     *record(f"tran_{name}_{sign}.dat")]
+                     *record(f"{tran_stem}_{name}_{sign}.dat")]
         text += [f"dc Vph 0 {PHASES - 1} 1", *record(f"static_{kind}_{name}_{sign}.dat")]
     text += ['echo "thd_deck_done = 1"', ".endc", ".end"]
     return "\n".join(text) + "\n"

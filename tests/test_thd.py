@@ -184,3 +184,20 @@ def test_stand_in_model_through_ngspice(tmp_path):
             tran = tmp_path / f"tran_{name}_{sign}.dat"
             assert thd.measure(str(static), f"{name}_{sign}", thd.PHASES) == pytest.approx(value, rel=1e-4)
             assert thd.measure(str(tran), f"{name}_{sign}", thd.PERIOD) == pytest.approx(value, rel=1e-3)
+
+
+# ---- transistor transient (make thd-transient) -------------------------------------------------------
+def test_transient_deck_names_its_records_apart_and_keeps_its_periods():
+    import thd as bench
+    text = bench.deck("transistor", "v", ["* circuit"], with_tran=True, settle=1, periods=1)
+    assert "wrdata tran_transistor_v_pos.dat" in text and "wrdata tran_transistor_v_neg.dat" in text
+    assert "wrdata tran_v_pos.dat" not in text
+    tstop = 2 * bench.PERIOD
+    assert f"tran {bench.PERIOD / bench.SAMPLES:.9g} {tstop:.9g} {bench.PERIOD:.9g}" in text
+    model_text = bench.deck("model", "v", ["* circuit"], with_tran=True)
+    assert "wrdata tran_v_pos.dat" in model_text
+
+
+def test_transient_without_a_run_folder_fails(tmp_path):
+    import thd_transient
+    assert thd_transient.main(["thd_transient.py", str(tmp_path / "none"), str(tmp_path / "out")]) == 1

@@ -77,11 +77,12 @@ model, as their source column says. A row is held at every corner unless its cor
 | overrange, opposite sign (% FS) | <= 5 | 12.1 | 0 | 11.2 | extracted; unmet |
 | overrange, recovery to 1 % FS (us) | <= 5 | 4.15 | 4.97 | 3.29 | extracted |
 | supply ripple, 50 mV at 1 MHz (% FS) | <= 0.5, stretch | 13.2 | 16.2 | 7.6 | extracted; unmet, gates nothing |
-| THD, sine on x, y at +-FS (%) | <= 1 | | | | model |
-| THD, sine on y, x at +-FS (%) | <= 1 | | | | model |
-| model against transistors, 9x9 grid (% FS) | <= 0.5 | | | | model and extracted |
+| THD, sine on x, y at +-FS (%) | <= 1 | 0.432 | 0.520 | 0.360 | model |
+| THD, sine on y, x at +-FS (%) | <= 1 | 0.691 | 0.821 | 0.578 | model |
+| model against transistors, 9x9 grid (% FS) | <= 0.5 | 0.039 | 0.035 | 0.101 | model and extracted |
 
-The overrange row is open (section 12). The model rows are given in section 10.
+The overrange row is open (section 12). The model rows are given in section 10, with the THD of the
+transistor channel at 10 kHz, which exceeds 1 % with a sine on y and x at -FS.
 
 ## 5. Typical curves
 
@@ -414,7 +415,8 @@ TopMetal2 on each drawn GDS (`make rules`).
 
 model/rhowatt.va is the channel's Verilog-A model, compiled by OpenVAF (`make model`). It is written in
 continuous time only. Each block is its characterised static curve, and the chain's poles are
-first-order lags, each a ddt on an internal node. With u = x/100 mV and w = y/200 mV the model computes
+first-order lags, each a ddt on an internal node, whose frequency follows the block's current as a power
+law fitted through block .ac runs at I0 and at I0 -+ 0.64 I0. With u = x/100 mV and w = y/200 mV the model computes
 
     I1 = I0*G_I(u),   I2 = I0*G_V(w),   I2' = I0*G_V'(w)                       (degree-7 polynomials)
     I4 = I1*I2/I3 + I0*P4(I1/I0 - 1, I2/I0 - 1)                               (P4 cubic in each)
@@ -447,7 +449,14 @@ four full-scale edges in the same run. The table gives its figures from
 | model against transistors, grid (% FS) | <= 0.5 | 0.039 | 0.035 | 0.101 |
 | model against transistors, full-scale edges (% FS) | <= 0.5 | 0.074 | 0.064 | 0.152 |
 | gain k, model / transistors (1/V) | | 14.994 / 14.992 | 14.995 / 14.993 | 14.933 / 14.923 |
-| bench run time (min) | | 4.4 | 3.6 | 3.2 |
+| bench run time (min) | | 4.2 | 3.6 | 3.2 |
+| bandwidth from x / y, model (kHz) | | 552 / 1055 | 483 / 855 | 599 / 1249 |
+| bandwidth from x / y, transistors, ac bench (kHz) | >= 200 | 949 / 461 | 800 / 411 | 1056 / 505 |
+
+The model's bandwidths miss the channel's by about 40 % from x and by two times from y. The output is
+the difference of two paths, so its response depends on their relative phase, which first-order lags at
+each block's -3 dB point do not carry, and node N is not a clean virtual ground at high frequency. The
+model is meant for DC, THD at 10 kHz and average power, not for the response above about 100 kHz.
 
 ### 10.4 THD
 
@@ -460,11 +469,27 @@ of `signoff sim signoff/rhowatt.toml thd --corner C` on the present tree.
 
 | figure | limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| THD, sine on x, model (%) | <= 1 | 0.103 | 0.106 | 0.084 |
-| THD, sine on y, model (%) | <= 1 | 0.086 | 0.100 | 0.076 |
-| static THD, sine on x, transistors (%) | <= 1 | 0.118 | 0.118 | 0.078 |
-| static THD, sine on y, transistors (%) | <= 1 | 0.102 | 0.113 | 0.048 |
-| largest model-to-transistor THD difference (% points) | <= 0.2 | 0.015 | 0.013 | 0.031 |
+| THD, sine on x, model (%) | <= 1 | 0.432 | 0.520 | 0.360 |
+| THD, sine on y, model (%) | <= 1 | 0.691 | 0.821 | 0.578 |
+| static THD, sine on x, transistors (%) | <= 1 | 0.119 | 0.119 | 0.071 |
+| static THD, sine on y, transistors (%) | <= 1 | 0.103 | 0.113 | 0.041 |
+| largest model-to-transistor static THD difference (% points) | <= 0.2 | 0.015 | 0.013 | 0.030 |
+
+The model's THD at 10 kHz is four to six times its static THD, because the core's pole from I2 moves
+with the current (651 kHz at 0.36 I0 to 4.9 MHz at 1.64 I0 at typ), so its phase at 10 kHz changes over
+each cycle while the I2' path to N has no such lag. The transistor channel shows the same effect more
+strongly. `make thd-transient` runs the transistor decks of the thd bench in a transient (one settling
+period and one recorded period, outside CI), and the table gives its figures on this tree.
+
+| THD of the transistor channel at 10 kHz (%) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| sine on x, y at +FS / -FS | 0.205 / 0.555 | 0.215 / 0.644 | 0.167 / 0.478 |
+| sine on y, x at +FS / -FS | 0.061 / 1.238 | 0.061 / 1.487 | 0.075 / 1.019 |
+
+With x at -FS, I4 carries 1.8 times the y signal and must cancel against I2' at N, so the varying phase
+of that large term leaves about 1.0 to 1.5 % of harmonics. This is above the 1 % that the specification
+sets on the model, and the model reads about half of it, since its poles are first-order lags. It is
+open (section 12).
 
 ### 10.5 Long PWM-ripple records
 
@@ -524,7 +549,8 @@ fail its row. The table lists them.
 
 Mismatch is sampled only in the channel (the zero bench's 30 samples), not in any block alone. The GMs,
 the I0 generator and the TIA are not drawn, so their wiring is the estimate of section 11.2. Noise is
-not simulated. The model's dynamic behaviour is not judged by any row: its poles are first-order lags.
+not simulated. The model's dynamic behaviour is not judged by any row, and the transistor channel's THD
+at 10 kHz is a make target outside CI (`make thd-transient`).
 
 ## 12. Open items
 

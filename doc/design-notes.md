@@ -223,6 +223,13 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   to vdd reads 15.3 % FS (an .ac estimate). The main path is the mirror's slow gate drive, the same
   limit as the overrange row, and even an ideal mirror leaves 4.6 % FS at x = 80 mV, y = 160 mV from the
   loop nodes' capacitive currents against the small I1 there.
+- **THD at 10 kHz on the transistors.** Once the model's poles followed their block currents, its THD
+  at 10 kHz rose from 0.09 to 0.69 % at typ (sine on y, x at -FS), and a transient of the transistor
+  channel through the thd bench's own decks (`make thd-transient`) read 1.24 / 1.49 / 1.02 % at typ /
+  slow_cold / fast_hot, against 0.10 % static. Cause: at x = -FS I4 carries 1.8 times the y signal and
+  cancels against I2' at N; the core's pole from I2 moves from 651 kHz to 4.9 MHz over the sine, so the
+  phase of that large term changes each cycle while I2' has no lag. Open: the locked THD rows judge the
+  model and pass, and the item stands on signoff/pending.
 - **Wire loads on a drawn mirror.** A drawn cell must list its wells for benches/wires.sp;
   scripts/wireload.py stops when one is missing, so a new layout cannot silently lose its well diodes.
 
