@@ -63,10 +63,10 @@ def power_error_pct(t, vo, x, y, t_from):
     return 100.0 * (mean_out - mean_power) / FS_OUT
 
 
-def control(tag, t_end):
+def control(tag, t_end, uic=False):
     return "\n".join([
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"tran {STEP:.3e} {t_end:.6e} 0 {STEP:.3e}",
+        f"tran {STEP:.3e} {t_end:.6e} 0 {STEP:.3e}" + (" uic" if uic else ""),
         "let vo = v(out) - v(vref)", "let xin = v(xin)", "let yin = v(yin)",
         f"wrdata {tag}.dat xin yin vo", ".endc", ".end", ""])
 
@@ -74,8 +74,10 @@ def control(tag, t_end):
 def deck(kind, run, t_end, reverse, tag):
     drive = stimulus(t_end, reverse)
     if kind == "model":
+        # The model's current-dependent lags stall the first step from their operating point
+        # ('timestep too small'), so the model starts from zero and settles in T_SETTLE.
         body = [f".include {os.path.join(run, 'model.inc')}", bench.DRIVE,
-                "xdut isp isn vsp vsn vref out rhowatt_va"]
+                "xdut isp isn vsp vsn vref out rhowatt_va", ".option method=gear"]
     else:
         body = [f".include {os.path.join(run, 'header.spice')}",
                 f".include {os.path.join(run, 'cells.spice')}",
@@ -84,7 +86,7 @@ def deck(kind, run, t_end, reverse, tag):
                 "xdut vdd 0 isp isn vsp vsn vref out pd rhowatt",
                 "Vsup vdd 0 {vdd}", "Vpd pd 0 0",
                 ".option method=gear reltol=1e-4"]
-    return "\n".join([f"records: {tag}"] + body + drive + [control(tag, t_end)])
+    return "\n".join([f"records: {tag}"] + body + drive + [control(tag, t_end, uic=kind == "model")])
 
 
 def run(kind, run_dir, out, t_end, reverse, tag):
