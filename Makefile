@@ -86,10 +86,14 @@ thd-transient: netlists benches/wires.sp layout model
 	  $(PYTHON) benches/thd_transient.py build/thd-transient/sim_$$c/spec/thd/$$c build/thd-transient/$$c; done
 
 # Every configuration is run whole, even when an earlier one fails; the target fails if any did.
-signoff: netlists benches/wires.sp layout
-	@rc=0; for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+# Every configuration runs at once, each into its own log, printed in order once all have ended.
+signoff: netlists benches/wires.sp layout model
+	@mkdir -p build/logs; pids=""; for c in $(RUN_CONFIGS); do \
+	  signoff run $$c > build/logs/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(RUN_CONFIGS); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; exit $$rc
 
-check: netlists benches/wires.sp layout
+check: netlists benches/wires.sp layout model
 	@rc=0; $(MAKE) --no-print-directory test || rc=1; \
 	$(MAKE) --no-print-directory rules || rc=1; \
 	$(MAKE) --no-print-directory signoff || rc=1; \

@@ -20,6 +20,7 @@ set loops = ( i0 tia s3 mir gmia gmib gmva gmvb )
 set loop_at = "xdut."
 set loop_group = ( gmia gmib gmva gmvb )
 set loop_name = gm
+set loop_ppd = 20
 .endc
 .include loopgain.inc
 .end

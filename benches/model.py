@@ -170,6 +170,7 @@ def figures(runs):
         "k_model": k_model,
         "k_transistors": k_channel,
         "k_diff_pct": 100.0 * (k_model / k_channel - 1.0),
+        "gain_err_pct": 100.0 * (k_model / fit.K_IDEAL - 1.0),
     }
 
 
