@@ -13,7 +13,7 @@ the gain is a ratio of like resistors and follows no absolute value.
 - Four quadrants: the sign of out - vref follows the sign of the current, charge or discharge.
 - Full scale: x = +-100 mV, y = +-200 mV, out = 0.6 V +-300.8 mV into 2 pF.
 - Nonlinearity 0.12 to 0.14 % FS over a 9x9 grid at +-80 % FS, on extracted core and mirror.
-- Bandwidth 799 kHz (current sense) and 411 kHz (voltage sense) at the slow, cold, 3.0 V corner.
+- Bandwidth 807 kHz (current sense) and 415 kHz (voltage sense) at the slow, cold, 3.0 V corner.
 - 51.5 uA at typical, under 5 nA in power-down.
 - Translinear core and output mirror drawn in common centroid, DRC and LVS clean.
 - A Verilog-A model (OpenVAF) whose parameters come from block simulations at the same corner.
@@ -52,34 +52,36 @@ current in the channel scales with it. K does not.
 
 ## 4. Characteristics
 
-Each figure below comes from the whole sign-off run `signoff run signoff/rhowatt.toml` of the CI run of
-commit 30751f3, which simulates the drawn core and mirror from their extraction and the other three
+Each figure below comes from the whole sign-off run `signoff run signoff/rhowatt.toml` in the CI run of
+commit b087a8b, which simulates the drawn core and mirror from their extraction and the other three
 blocks as schematic transistors with estimated wire loads (section 11.2). The model rows come from the
 model, as their source column says. A row is held at every corner unless its corners are named.
 
 | row | limit | typ | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| nonlinearity, grid.nl_pct (% FS) | <= 2 | 0.123 | 0.137 | 0.120 | extracted core and mirror |
-| feedthrough sigma, zero.ft_pct, 30 samples (% FS) | <= 8 | 6.37 | 7.12 | not run | extracted; slow_cold is a project row |
-| feedthrough, nominal (% FS) | +-2 | -0.35 | -0.19 | -1.02 | extracted |
-| gain error against K (%) | +-5 | -0.32 | -0.31 | -0.78 | extracted |
-| gain drift from 27 C at 0 / 85 C (%) | +-3 | -0.06 / -0.02 | -0.07 / 0.08 | -0.03 / -0.33 | extracted |
-| bandwidth from x, ac.bw_i_khz (kHz) | >= 200 | 936 | 799 | 1056 | extracted |
-| bandwidth from y, ac.bw_v_khz (kHz) | >= 200 | 457 | 411 | 505 | extracted |
-| supply current, idd.idd_ua (uA) | <= 80 at typ | 51.5 | | | extracted |
-| phase margin, I0 loop (deg) | >= 45 | 86.9 | 86.0 | 88.1 | extracted |
+| nonlinearity, grid.nl_pct (% FS) | <= 2 | 0.124 | 0.138 | 0.117 | extracted core and mirror |
+| feedthrough sigma, zero.ft_pct, 30 samples (% FS) | <= 8 | 6.36 | 7.11 | not run | extracted; slow_cold is a project row |
+| feedthrough, nominal (% FS) | +-2 | -0.36 | -0.20 | -1.08 | extracted |
+| gain error against K (%) | +-5 | -0.10 | -0.21 | 0.77 | extracted |
+| gain drift from 27 C at 0 / 85 C (%) | +-3 | -0.16 / 0.57 | -0.14 / 0.44 | -0.22 / 0.87 | extracted |
+| bandwidth from x, ac.bw_i_khz (kHz) | >= 200 | 945 | 807 | 1054 | extracted |
+| bandwidth from y, ac.bw_v_khz (kHz) | >= 200 | 460 | 415 | 510 | extracted |
+| supply current, idd.idd_ua (uA) | <= 80 at typ | 51.5 | |  | extracted |
+| phase margin, I0 loop (deg) | >= 45 | 86.9 | 86.0 | 88.0 | extracted |
 | phase margin, TIA loop (deg) | >= 45 | 75.2 | 83.9 | 62.5 | extracted |
-| phase margin, FVF loops (deg) | >= 45 | 69.9 | 69.4 | 71.3 | extracted |
-| phase margin, every loop (deg) | >= 45 | 69.9 | 69.4 | 62.5 | extracted |
-| start-up from pd release (us) | <= 100 | 5.7 | 5.5 | 6.8 | extracted |
-| start-up from a 10 us supply ramp (us) | <= 100 | 11.9 | 13.8 | 12.5 | extracted |
-| power-down supply current (nA) | <= 500 | 1.6 | 0.65 | 5.0 | extracted |
-| overrange, opposite sign (% FS) | <= 5 | 12.1 | 0 | 11.2 | extracted; unmet |
-| overrange, recovery to 1 % FS (us) | <= 5 | 4.15 | 4.97 | 3.29 | extracted |
-| supply ripple, 50 mV at 1 MHz (% FS) | <= 0.5, stretch | 13.2 | 16.2 | 7.6 | extracted; unmet, gates nothing |
+| phase margin, FVF loops (deg) | >= 45 | 69.2 | 68.6 | 70.8 | extracted |
+| phase margin, every loop (deg) | >= 45 | 69.2 | 68.6 | 62.5 | extracted |
+| start-up from pd release (us) | <= 100 | 5.7 | 6.0 | 6.9 | extracted |
+| start-up from a 10 us supply ramp (us) | <= 100 | 11.9 | 13.8 | 12.6 | extracted |
+| power-down supply current (nA) | <= 500 | 1.60 | 0.65 | 4.96 | extracted |
+| overrange, opposite sign (% FS) | <= 5 | 17.7 | 0.0 | 10.7 | extracted; unmet |
+| overrange, recovery to 1 % FS (us) | <= 5 | 4.13 | 4.97 | 3.32 | extracted |
+| supply ripple, 50 mV at 1 MHz (% FS) | <= 0.5, stretch | 13.2 | 16.3 | 7.6 | extracted; unmet, gates nothing |
 | THD, sine on x, y at +-FS (%) | <= 1 | 0.432 | 0.520 | 0.360 | model |
 | THD, sine on y, x at +-FS (%) | <= 1 | 0.691 | 0.821 | 0.578 | model |
 | model against transistors, 9x9 grid (% FS) | <= 0.5 | 0.039 | 0.035 | 0.101 | model and extracted |
+| model against transistors, full-scale edges (% FS) | <= 0.5 | 0.072 | 0.063 | 0.139 | model and extracted |
+| model's gain against K (%) | +-5 | -0.08 | -0.20 | 0.82 | model |
 
 The overrange row is open (section 12). The model rows are given in section 10, with the THD of the
 transistor channel at 10 kHz, which exceeds 1 % with a sine on y and x at -FS.
@@ -246,7 +248,7 @@ mirror (`signoff run signoff/rw_mirror.toml`).
 | ratio error over 0.2 to 1.8 I0, out at 0.58 V (%) | 0.014 | 0.015 | 0.028 |
 | least VDS - VDSAT over the same range (mV) | 145 | 154 | 119 |
 | in, highest (V) | 0.946 | 1.015 | 0.851 |
-| inner loop phase margin (deg), loops bench | 72.9 | 72.0 | 74.6 |
+| inner loop phase margin (deg), loops bench of the sign-off run | 73.0 | 72.1 | 74.7 |
 
 ### 7.5 Transimpedance stage (rw_tia)
 
@@ -346,7 +348,7 @@ sign-off run, with the drawn core and mirror extracted.
 | statistic (% FS) | typ | slow_cold | limit |
 |---|---|---|---|
 | budget, signed worst of five | 5.44 | 5.81 | design target 6.3 at slow_cold |
-| run, 30 fixed-seed samples | 6.37 | 7.12 | 8 |
+| run, 30 fixed-seed samples | 6.36 | 7.11 | 8 |
 
 A 30-sample sigma scatters by about 13 %. The runs lie 17 % (typ) and 23 % (slow_cold) above the budget,
 so the budget is light by about the scatter, most likely in the extracted cells' own instances and in
@@ -366,7 +368,7 @@ of 1.07 to 1.48 times its grid residual. The table gives each term and its measu
 | mirror | 0.15 | 0.05 | ratio error 0.014 / 0.015 / 0.028 % (rw_mirror_low.sp) |
 | TIA | 0.05 | 0.02 | 0.0003 / 0.0002 / 0.0004 (rw_tia.sp) |
 | resistor voltage coefficient | 0.1 | 0.03 | inside the GM and TIA figures |
-| sum | 1.5 | 0.8 | channel 0.123 / 0.137 / 0.120 |
+| sum | 1.5 | 0.8 | channel 0.124 / 0.138 / 0.117 |
 
 The THD side is measured on the model and on the static-THD transistor deck (section 10).
 
@@ -382,7 +384,7 @@ terms allow. The table gives each path's chain at slow_cold, its least currents.
 | loop gate node at 0.36 I0 | 4.31 MHz | 2.82 MHz | rw_core.sp |
 | core output at 0.36 I0 | 1.04 MHz | 0.35 MHz | rw_core.sp |
 | TIA closed loop, 0.5 pF on n | 1.42 MHz | 1.42 MHz | rw_tia.sp |
-| channel | 799 kHz | 411 kHz | signoff run, ac bench |
+| channel | 807 kHz | 415 kHz | signoff run, ac bench |
 
 The core's y output is slowest at its least currents, where I4 = 0.13 I0 charges the drains of 40 units.
 
@@ -441,17 +443,15 @@ residual exceeds its limit, an ngspice error or a short table stops the bench wi
 ### 10.3 Agreement with the transistors
 
 The model bench runs the model and the transistor channel over the 9x9 grid at +-80 % FS and along the
-four full-scale edges in the same run. The table gives its figures from
-`signoff sim signoff/rhowatt.toml model --corner C` on the present tree, before the whole sign-off run.
+four full-scale edges in the same run. The table gives its figures from the sign-off run of section 4.
 
 | figure | limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
 | model against transistors, grid (% FS) | <= 0.5 | 0.039 | 0.035 | 0.101 |
-| model against transistors, full-scale edges (% FS) | <= 0.5 | 0.074 | 0.064 | 0.152 |
-| gain k, model / transistors (1/V) | | 14.994 / 14.992 | 14.995 / 14.993 | 14.933 / 14.923 |
-| bench run time (min) | | 4.2 | 3.6 | 3.2 |
-| bandwidth from x / y, model (kHz) | | 552 / 1055 | 483 / 855 | 599 / 1249 |
-| bandwidth from x / y, transistors, ac bench (kHz) | >= 200 | 949 / 461 | 800 / 411 | 1056 / 505 |
+| model against transistors, full-scale edges (% FS) | <= 0.5 | 0.072 | 0.063 | 0.139 |
+| gain k, model / transistors (1/V) | | 15.028 / 15.026 | 15.010 / 15.008 | 15.164 / 15.155 |
+| bandwidth from x / y, model (kHz) | | 550 / 1051 | 483 / 852 | 593 / 1236 |
+| bandwidth from x / y, transistors, ac bench (kHz) | >= 200 | 945 / 460 | 807 / 415 | 1054 / 510 |
 
 The model's bandwidths miss the channel's by about 40 % from x and by two times from y. The output is
 the difference of two paths, so its response depends on their relative phase, which first-order lags at
@@ -465,7 +465,7 @@ the other at +FS and at -FS DC, and takes the THD (harmonics 2 to 10) of a coher
 periods at 256 points a period by FFT (benches/fft.py, which refuses a record that is not coherent).
 The same run also sweeps the transistor channel and the model by .dc through 64 phases of one period
 (the static-THD deck), so that the model's THD is tied to the transistors'. The table gives the figures
-of `signoff sim signoff/rhowatt.toml thd --corner C` on the present tree.
+of the sign-off run of section 4.
 
 | figure | limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -479,7 +479,8 @@ The model's THD at 10 kHz is four to six times its static THD, because the core'
 with the current (651 kHz at 0.36 I0 to 4.9 MHz at 1.64 I0 at typ), so its phase at 10 kHz changes over
 each cycle while the I2' path to N has no such lag. The transistor channel shows the same effect more
 strongly. `make thd-transient` runs the transistor decks of the thd bench in a transient (one settling
-period and one recorded period, outside CI), and the table gives its figures on this tree.
+period and one recorded period, outside CI). The table gives its figures, from benches/thd_transient.py
+run on the run folders of `signoff sim signoff/rhowatt.toml thd --corner C` of commit b087a8b's circuit.
 
 | THD of the transistor channel at 10 kHz (%) | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -500,7 +501,19 @@ current reversed at 1 ms, and both the model and the transistor channel run the 
 average power error is the mean of out - vref against the mean of K*x*y after 20 us of settling, in %
 FS. The table gives the figures of that run.
 
-RECORDS_TABLE
+| figure | model | transistors |
+|---|---|---|
+| average power error, 40 us record (% FS) | +0.156 | -0.232 |
+| average power error, 2 ms record, charging / discharging (% FS) | +0.156 / -0.205 | not run |
+| largest instantaneous difference, 40 us record (% FS) | 10.3 | |
+| CPU time, 40 us record (s) | 0.11 | 83.2 |
+| CPU time, 2 ms record (s) | 2.83 | not run |
+
+The model runs the same record about 760 times faster than the transistors, so a 2 ms record takes it
+under 3 s. The two average power errors differ by 0.39 % FS. The instantaneous difference is large
+because the triangle's harmonics at 1.5 MHz and above fall where the channel's response from x peaks and
+the model's first-order poles do not (section 10.3). The model starts from zero in these records (ngspice
+stalled on the first step from its operating point), which the 20 us of settling removes.
 
 ## 11. Verification
 
@@ -520,6 +533,8 @@ its application. The table lists them with the rows they feed.
 | wake.sp | release of pd and a 10 us supply ramp | startup rows, power-down rows |
 | overrange.sp | either input to twice full scale and back | overrange_sign, overrange_recovery |
 | ripple.sp | 50 mV of 1 MHz ripple on vdd | supply_ripple_stretch |
+| model.py (command) | characterises the blocks, runs the model and the transistors over the grid and edges | model_agreement, model_fs_agreement, model_gain_error |
+| thd.py (command) | characterises the blocks, model THD at 10 kHz, static THD of model and transistors | thd_current, thd_voltage, thd_static_*, thd_tie |
 | blocks/rw_core.sp | the core with ideal input currents | core_nonlinearity |
 
 ### 11.2 Wire loads
@@ -543,7 +558,10 @@ fail its row. The table lists them.
 |---|---|---|
 | the TIA's compensation capacitor dropped | rw_tia_no_cc.patch | stability_tia |
 | one core unit's gate wired to the wrong loop gate in the layout | rw_core_wrong_gate.patch | LVS of rw_core |
-| M4 cut to a quarter of its units | rw_core_m4_quarter.patch | a model row |
+| M4 cut to a quarter of its units | rw_core_m4_quarter.patch | gain_error (transistors) |
+
+The M4 fault should also move a figure of the model, but on that core the model's characterisation
+stops (its I4 response never falls 3 dB in the sweep), so no model row reads it. This is open.
 
 ### 11.5 What was not run
 
@@ -554,4 +572,15 @@ at 10 kHz is a make target outside CI (`make thd-transient`).
 
 ## 12. Open items
 
-signoff/pending lists every figure not met yet, with its best figure and its run.
+signoff/pending lists every figure not met yet with its best figure, the run that made it and its
+recorded attempts (doc/design-notes.md). The table summarises them.
+
+| item | figure | limit | state |
+|---|---|---|---|
+| overrange, opposite sign | 17.7 / 0 / 10.7 % FS | <= 5 | unmet; the worst event is at typ the x step from +FS to -FS (the mirror lags) and at fast_hot the y step from +2FS to -2FS (I6 dips with s3); a mirror whose gate drive has a bias of its own, and an s3 loop that holds I6 on a y step, are the next design |
+| THD of the transistors at 10 kHz, sine on y, x at -FS | 1.24 / 1.49 / 1.02 % | 1 % (the specification sets it on the model) | unmet, section 10.4 |
+| planted fault that moves a model figure | | | the M4 fault stops the model's characterisation (section 11.4) |
+| supply ripple, stretch | 13.2 / 16.3 / 7.6 % FS | <= 0.5 | unmet; the mirror's slow gate drive carries most of it |
+| GM pole (plan budget) | 0.53 to 0.55 MHz | >= 2 MHz | out of reach in this topology without losing the FVF margin and the matching area |
+| GM shunt's lower drain (plan budget) | up to 0.441 V | 0.3 to 0.4 V | a cascode on a bias line of its own meets it, not taken yet |
+| I0 generator's supply (plan budget) | 16.4 uA | 8 uA | met only at a cost to the feedthrough budget, not taken |
