@@ -230,6 +230,18 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   cancels against I2' at N; the core's pole from I2 moves from 651 kHz to 4.9 MHz over the sine, so the
   phase of that large term changes each cycle while I2' has no lag. Open: the locked THD rows judge the
   model and pass, and the item stands on signoff/pending.
+- **Model records stalled at their first step.** Once the model's lags followed their block currents,
+  `make records` stopped with 'timestep too small' on an implicit node of the model just after t = 0.
+  Cause: a lag written as ddt(V)/f(V), with f a function of the state. Fix for now: the records start
+  the model from zero (uic) and drop 20 us of settling. The thd bench's transient does not stall.
+- **M4 quarter fault not counted.** Planted on the thd row, the fault made the thd bench stop, at first
+  on an output of the wrong sign and later in the characterisation, where the faulty core's I4 response
+  never falls 3 dB. signoff counts a row that gives no value as not moved. Fix: the fault is planted on
+  the transistor row gain_error, where the gain falls to a quarter. A fault that moves a model figure
+  stays open on signoff/pending.
+- **Crossings script read options as benches.** `--only rw_gm rw_i0gen --jobs 2` took `--jobs` and `2`
+  as bench names and crashed after their runs. Fix: the list ends at the next option, and an unknown
+  bench is refused (tests/test_crossings.py).
 - **Wire loads on a drawn mirror.** A drawn cell must list its wells for benches/wires.sp;
   scripts/wireload.py stops when one is missing, so a new layout cannot silently lose its well diodes.
 
