@@ -245,3 +245,21 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
 - **Wire loads on a drawn mirror.** A drawn cell must list its wells for benches/wires.sp;
   scripts/wireload.py stops when one is missing, so a new layout cannot silently lose its well diodes.
 
+
+## Phase 4: dynamics of the subtraction
+
+- **The y path's lag is at g2, not at the core's output.** The review of the plan placed the moving lag
+  of the y path at the core's outputs (I4 charging the drains of 40 units behind MC4). The lag deck
+  (benches/blocks/rw_lags.sp, typ) reads I4 from I2 at I1 = 1.8, I2 = 0.36 I0 with 0.83 deg at 10 kHz
+  (230 ns), of which g2 alone accounts for 0.70 deg (195 ns): g2 carries about 1.45 pF of M2 and M4
+  gates against gm(M2) at 0.36 I0. Tried in a copy of the core: an ideal bias of 1 I0 and then 2 I0
+  through MC4 and MC6, returned at o4 and o6, moved the lag to 189 and 179 ns, and the budget's y-step
+  excursion against the step (x at -FS) from 40.5 to 33.9 and 32.2 % FS (doc/dynamics.py, typ). A lag
+  on I2' equal to g2's at the same I2 brings the predicted excursion to zero at both signs of x. Not
+  built in this phase: I2' comes from GM_V's copy, which has no such lag; taking it from a copy of M2
+  on g2 (into the mirror's input) doubles the mirror's range, and the output-node bias costs
+  feedthrough margin for little. The step_against row stands on signoff/pending with this reading.
+- **Small-signal lags under-read the x step.** The budget predicts 34.5 % FS of overshoot on the x step
+  at y = +FS (typ) from the lags at 0.36 I0, while the channel drove out to the rail: the mirror's gate,
+  charged by a share of I6, slews on a full-scale step and its small-signal lag does not hold. The budget
+  bounds the driven mirror's lag, and the step bench judges the large signal.
