@@ -4,15 +4,20 @@
 * Included after the deck's own .control block, which runs the transient and keeps v(out), v(vref),
 * v(xin) and v(yin). The record holds four cases of 60 us in the order x_yp, x_yn, y_xp, y_xn, each
 * with the driven input at +50% FS until 10 us, +2FS until 20 us, -2FS until 30 us and +50% FS from
-* 30.1 us on.
+* 30.1 us on. From 240 us eight returns from 2FS to 50% FS of the same sign follow, 15 us apart from
+* 245 us, each held 10 us: same_x_yp_neg, same_x_yp_pos, same_x_yn_pos, same_x_yn_neg, same_y_xp_neg,
+* same_y_xp_pos, same_y_xn_pos, same_y_xn_neg.
 * wrong_sign_pct: the worst excursion of out - vref against the sign of the true product x*y, in % of
 * the output FS (300.8 mV), counted from the moment the output first has the right sign after the
 * product changed sign (the lag of a sign change is recover_us's business), and over the whole stretch
-* where it never gets there; 0 if none.
-* recover_us: the worst time from the input's return to +50% FS until out stays within 1% FS of its
-* final value (mean of the case's last 1 us); a case still outside in its last 2 us reads 1e6.
+* where it never gets there; 0 if none. A same-sign return does not change the product's sign, so
+* every excursion after it counts.
+* recover_us: the worst time from the input's return to 50% FS, of the first four cases and the eight
+* returns, until out stays within 1% FS of its final value (mean of the last 1 us of the case or
+* return); one still outside in its last 2 us reads 1e6.
 * Also printed per case, with the clip levels of out - vref in the +-2FS holds and final_shift_pct,
-* the final value against the value before the pulse.
+* the final value against the value before the pulse; and per return, its recovery and its worst
+* excursion against the product's sign.
 * A missing vector or a record too sparse or too short for any window prints an ERROR line and no
 * figures, and the run ends with exit status 1.
 
@@ -57,6 +62,21 @@ foreach cs x_yp x_yn y_xp y_xn
     quit 1
   end
   let c = c + 1
+end
+let e = 0
+foreach ev same_x_yp_neg same_x_yp_pos same_x_yn_pos same_x_yn_neg same_y_xp_neg same_y_xp_pos same_y_xn_pos same_y_xn_neg
+  let ts = 245e-6 + e*15e-6
+  let te = ts + 10e-6
+  let inret_{$ev} = (tt ge ts) & (tt le te)
+  let inend_{$ev} = (tt ge te - 1e-6) & (tt le te)
+  let inrec_{$ev} = (tt ge ts + 0.1e-6) & (tt le te)
+  let nend = mean(inend_{$ev})*np
+  let nrec = mean(inrec_{$ev})*np
+  if (nend lt 5) | (nrec lt 100)
+    echo ERROR overrange: return $ev has too few points ($&nend $&nrec)
+    quit 1
+  end
+  let e = e + 1
 end
 
 * wrong sign: walk the record, a new stretch at every sign change of the product
@@ -127,6 +147,29 @@ foreach cs x_yp x_yn y_xp y_xn
   let rworst = max(rworst, rec)
   let sworst = max(sworst, abs(shift))
   let c = c + 1
+end
+
+* same-sign returns
+let e = 0
+foreach ev same_x_yp_neg same_x_yp_pos same_x_yn_pos same_x_yn_neg same_y_xp_neg same_y_xp_pos same_y_xn_pos same_y_xn_neg
+  let tr = 245.1e-6 + e*15e-6
+  let te = tr + 9.9e-6
+  let inend = inend_{$ev}
+  let inrec = inrec_{$ev}
+  let nend = mean(inend)*np
+  let fin = mean(inend*vo)*np/nend
+  let outside = inrec*(abs(vo - fin) gt tol)
+  let tlast = maximum(outside*tt)
+  if tlast ge te - 2e-6
+    let rec = 1e6
+  else
+    let rec = 1e6*max(tlast - tr, 0)
+  end
+  let wev = 100*maximum(inret_{$ev}*wr + 0)/fs
+  echo recover_{$ev}_us = $&rec
+  echo wrong_{$ev}_pct = $&wev
+  let rworst = max(rworst, rec)
+  let e = e + 1
 end
 echo recover_us = $&rworst
 echo final_shift_pct = $&sworst

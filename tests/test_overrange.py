@@ -17,6 +17,8 @@ ROOT = spice_case.ROOT
 CASES = spice_case.CASES
 BENCH = os.path.join(ROOT, "benches", "overrange.sp")
 SHAPES = ("x_yp", "x_yn", "y_xp", "y_xn")
+RETURNS = ("same_x_yp_neg", "same_x_yp_pos", "same_x_yn_pos", "same_x_yn_neg",
+           "same_y_xp_neg", "same_y_xp_pos", "same_y_xn_pos", "same_y_xn_neg")
 
 # A recovery ends inside the output's 1 ns final step, so it reads up to 1 ns long. 20 ns still
 # tells the end of the input's step from its start, 0.1 us earlier.
@@ -34,6 +36,9 @@ def measured(name, tmp_path):
     for shape in SHAPES:
         for key in ("recover_%s_us", "clip_%s_hi_mv", "clip_%s_lo_mv", "final_shift_%s_pct"):
             assert key % shape in f, (key % shape, log)
+    for event in RETURNS:
+        for key in ("recover_%s_us", "wrong_%s_pct"):
+            assert key % event in f, (key % event, log)
     for key in ("wrong_sign_pct", "recover_us", "final_shift_pct"):
         assert key in f, (key, log)
     return f
@@ -52,6 +57,9 @@ def test_clean_response(tmp_path):
         assert f["clip_%s_hi_mv" % shape] == pytest.approx(hi, abs=0.01)
         assert f["clip_%s_lo_mv" % shape] == pytest.approx(lo, abs=0.01)
         assert f["final_shift_%s_pct" % shape] == pytest.approx(0, abs=1e-6)
+    for event in RETURNS:
+        assert f["recover_%s_us" % event] == pytest.approx(0, abs=RECOVERY_TOL)
+        assert f["wrong_%s_pct" % event] == pytest.approx(0, abs=1e-6)
     assert f["recover_us"] == pytest.approx(0, abs=RECOVERY_TOL)
     assert f["final_shift_pct"] == pytest.approx(0, abs=1e-6)
 
@@ -98,6 +106,35 @@ def test_worst_recovery_in_both_orders(tmp_path, case, x_yp, y_xn):
     assert f["wrong_sign_pct"] == pytest.approx(0, abs=1e-6)
 
 
+@pytest.mark.parametrize("case, x_yp_neg, y_xn_neg", [
+    ("overrange_same_ab.sp", (20.0, 3.0), (10.0, 4.5)),
+    ("overrange_same_ba.sp", (10.0, 4.5), (20.0, 3.0)),
+])
+def test_same_sign_returns_in_both_orders(tmp_path, case, x_yp_neg, y_xn_neg):
+    f = measured(case, tmp_path)
+    for event, (wrong, recovery) in (("same_x_yp_neg", x_yp_neg), ("same_y_xn_neg", y_xn_neg)):
+        assert f["wrong_%s_pct" % event] == pytest.approx(wrong, abs=0.01)
+        assert f["recover_%s_us" % event] == pytest.approx(recovery, abs=RECOVERY_TOL)
+    for event in RETURNS:
+        if event not in ("same_x_yp_neg", "same_y_xn_neg"):
+            assert f["wrong_%s_pct" % event] == pytest.approx(0, abs=1e-6)
+            assert f["recover_%s_us" % event] == pytest.approx(0, abs=RECOVERY_TOL)
+    assert f["wrong_sign_pct"] == pytest.approx(20.0, abs=0.01)
+    assert f["recover_us"] == pytest.approx(4.5, abs=RECOVERY_TOL)
+    for shape in SHAPES:
+        assert f["recover_%s_us" % shape] == pytest.approx(0, abs=RECOVERY_TOL)
+
+
+def test_unsettled_return_reads_1e6(tmp_path):
+    f = measured("overrange_same_unsettled.sp", tmp_path)
+    assert f["recover_same_y_xp_pos_us"] == 1e6
+    assert f["recover_us"] == 1e6
+    for event in RETURNS:
+        if event != "same_y_xp_pos":
+            assert f["recover_%s_us" % event] == pytest.approx(0, abs=RECOVERY_TOL)
+    assert f["wrong_sign_pct"] == pytest.approx(0, abs=1e-6)
+
+
 def test_unsettled_case_reads_1e6(tmp_path):
     f = measured("overrange_unsettled.sp", tmp_path)
     assert f["recover_x_yn_us"] == 1e6
@@ -114,6 +151,7 @@ def test_unsettled_case_reads_1e6(tmp_path):
     ("overrange_short.sp", "case y_xp has too few points"),
     ("overrange_noy.sp", "vector v(yin) has 0"),
     ("overrange_noout.sp", "vector v(out) has 0"),
+    ("overrange_same_short.sp", "return same_y_xp_neg has too few points"),
 ])
 def test_bad_record_fails(tmp_path, case, says):
     rc, f, log = run_case(case, tmp_path)
@@ -143,7 +181,8 @@ def elements(path):
 
 
 DECKS = sorted(name for name in os.listdir(CASES) if re.match(r"overrange_.*\.sp$", name))
-OWN_RECORD = {"overrange_coarse.sp", "overrange_short.sp", "overrange_noy.sp", "overrange_noout.sp"}
+OWN_RECORD = {"overrange_coarse.sp", "overrange_short.sp", "overrange_noy.sp", "overrange_noout.sp",
+              "overrange_same_short.sp"}
 
 
 @pytest.mark.parametrize("case", DECKS)
@@ -167,4 +206,4 @@ def test_bench_prints_only_through_the_include():
 
 
 def test_every_case_is_present():
-    assert len(DECKS) == 13, DECKS
+    assert len(DECKS) == 17, DECKS

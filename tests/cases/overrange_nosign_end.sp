@@ -2,26 +2,35 @@ overrange_nosign_end: synthetic output that never takes the product's sign in th
 * ------------------------------------------------------------------------------------------------
 * overrange_nosign_end.sp: wrong sign until the end of the record
 * ------------------------------------------------------------------------------------------------
-* In case y_xn the product is negative from 210.08 us to the end at 240 us, and the output stays
-* positive: 365 mV at 210.08 us, 400 mV at 220 us, then down to 30 mV at 225 us, held to the end.
-* The open stretch at the end of the record counts whole: expected
-* wrong_sign_pct = 100*0.40/0.3008 = 132.98.
+* In return same_y_xn_neg's case the product is positive from 345.02 us to the end at 360 us, and
+* the output stays negative: -150 mV at 345.02 us, -400 mV at 350 us, then up to -30 mV at 355 us,
+* held to the end. Before that the output is the clean one of overrange_clean.sp. The open stretch
+* at the end of the record counts whole: expected wrong_sign_pct = 100*0.40/0.3008 = 132.98.
 Vx xin 0 pwl(0 0.05 10u 0.05 10.1u 0.2 20u 0.2 20.1u -0.2 30u -0.2 30.1u 0.05
 + 70u 0.05 70.1u 0.2 80u 0.2 80.1u -0.2 90u -0.2 90.1u 0.05
-+ 120u 0.05 120.1u 0.1 180u 0.1 180.1u -0.1)
++ 120u 0.05 120.1u 0.1 180u 0.1 180.1u -0.1
++ 240u -0.1 240.1u -0.2 245u -0.2 245.1u -0.05 255u -0.05 255.1u 0.2 260u 0.2 260.1u 0.05
++ 270u 0.05 270.1u 0.2 275u 0.2 275.1u 0.05 285u 0.05 285.1u -0.2 290u -0.2 290.1u -0.05
++ 300u -0.05 300.1u 0.1 330u 0.1 330.1u -0.1)
 Vy yin 0 pwl(0 0.2 60u 0.2 60.1u -0.2 120u -0.2 120.1u 0.1
 + 130u 0.1 130.1u 0.4 140u 0.4 140.1u -0.4 150u -0.4 150.1u 0.1
-+ 190u 0.1 190.1u 0.4 200u 0.4 200.1u -0.4 210u -0.4 210.1u 0.1)
++ 190u 0.1 190.1u 0.4 200u 0.4 200.1u -0.4 210u -0.4 210.1u 0.1
++ 240u 0.1 240.1u 0.2 270u 0.2 270.1u -0.2
++ 300u -0.2 300.1u -0.4 305u -0.4 305.1u -0.1 315u -0.1 315.1u 0.4 320u 0.4 320.1u 0.1
++ 330u 0.1 330.1u 0.4 335u 0.4 335.1u 0.1 345u 0.1 345.1u -0.4 350u -0.4 350.1u -0.1)
 Vref vref 0 0.6
 Vout out vref pwl(0 0.15 10u 0.15 10.1u 0.38 20.05u 0.38 20.1u -0.49 30.05u -0.49 30.1u 0.15
 + 60.05u 0.15 60.1u -0.15 70u -0.15 70.1u -0.37 80.05u -0.37 80.1u 0.495 90.05u 0.495 90.1u -0.15
 + 120.067u -0.15 120.1u 0.15 130u 0.15 130.1u 0.525 140.05u 0.525 140.1u -0.375 150.08u -0.375 150.1u 0.15
-+ 180.05u 0.15 180.1u -0.15 190u -0.15 190.1u -0.52 200.05u -0.52 200.1u 0.365 210.08u 0.365
-+ 220u 0.4 225u 0.03 240u 0.03)
++ 180.05u 0.15 180.1u -0.15 190u -0.15 190.1u -0.52 200.05u -0.52 200.1u 0.365 210.08u 0.365 210.1u -0.15
++ 240u -0.15 240.1u -0.45 245u -0.45 245.1u -0.15 255.02u -0.15 255.1u 0.45 260u 0.45 260.1u 0.15
++ 270.05u 0.15 270.1u -0.45 275u -0.45 275.1u -0.15 285.02u -0.15 285.1u 0.45 290u 0.45 290.1u 0.15
++ 300.034u 0.15 300.1u -0.45 305u -0.45 305.1u -0.15 315.02u -0.15 315.1u 0.45 320u 0.45 320.1u 0.15
++ 330.05u 0.15 330.1u -0.45 335u -0.45 335.1u -0.15 345.02u -0.15 350u -0.4 355u -0.03 360u -0.03)
 .control
 set num_threads=1
 save v(out) v(vref) v(xin) v(yin)
-tran 50n 240u
+tran 50n 360u
 .endc
 .include ../../benches/overrange.inc
 .end
