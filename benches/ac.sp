@@ -1,11 +1,18 @@
-* ac: small-signal bandwidth. From the current-sense input x with the voltage sense y held at +80% and at
-* -80% of full scale (+-160 mV), and from y with x at +-80 mV. Each -3 dB point is taken against the
+* ac: small-signal bandwidth and peaking. From the current-sense input x with the voltage sense y held at
+* +80% and at -80% of full scale (+-160 mV), and from y with x at +-80 mV. Each -3 dB point is taken against the
 * same sweep's 100 Hz gain; bw_i_khz and bw_v_khz are the lower of each pair. Locked rows bandwidth_*.
+* Peaking is the largest gain above the 1 kHz gain in those four sweeps and at the four grid corners, from
+* either input (peaking.inc).
 .include frame.sp
 Vsup vdd 0 {vdd}
 Vpd pd 0 0
-Vx xin 0 dc 0 ac 0
-Vy yin 0 dc 0 ac 0
+Vx xin 0 dc 0 ac 0 portnum 1 z0 50
+Vy yin 0 dc 0 ac 0 portnum 2 z0 50
+
+* output port of the sp analyses, behind a probe that loads nothing
+Eprobe probe 0 out vref 1
+Rprobe probe port 50
+Vport port 0 dc 0 ac 0 portnum 3 z0 50
 .control
 set num_threads=1
 alter Vx ac = 1
@@ -58,4 +65,5 @@ let db_y_xp = ac3.g
 let db_y_xn = ac4.g
 wrdata ac.dat db_x_yp db_x_yn db_y_xp db_y_xn
 .endc
+.include peaking.inc
 .end
