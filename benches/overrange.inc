@@ -44,9 +44,9 @@ let pr = v(xin)*v(yin)
 let tt = time
 
 * windows of each case, all checked before any figure is printed
-let c = 0
+let icase = 0
 foreach cs x_yp x_yn y_xp y_xn
-  let t0 = c*60e-6
+  let t0 = icase*60e-6
   let tr = t0 + 30.1e-6
   let te = t0 + 60e-6
   let inpre_{$cs} = (tt ge t0 + 8e-6) & (tt le t0 + 10e-6)
@@ -61,11 +61,11 @@ foreach cs x_yp x_yn y_xp y_xn
     echo ERROR overrange: case $cs has too few points ($&npre $&nend $&nrec $&nclip)
     quit 1
   end
-  let c = c + 1
+  let icase = icase + 1
 end
-let e = 0
+let ret = 0
 foreach ev same_x_yp_neg same_x_yp_pos same_x_yn_pos same_x_yn_neg same_y_xp_neg same_y_xp_pos same_y_xn_pos same_y_xn_neg
-  let ts = 245e-6 + e*15e-6
+  let ts = 245e-6 + ret*15e-6
   let te = ts + 10e-6
   let inret_{$ev} = (tt ge ts) & (tt le te)
   let inend_{$ev} = (tt ge te - 1e-6) & (tt le te)
@@ -76,7 +76,7 @@ foreach ev same_x_yp_neg same_x_yp_pos same_x_yn_pos same_x_yn_neg same_y_xp_neg
     echo ERROR overrange: return $ev has too few points ($&nend $&nrec)
     quit 1
   end
-  let e = e + 1
+  let ret = ret + 1
 end
 
 * wrong sign: walk the record, a new stretch at every sign change of the product
@@ -97,14 +97,14 @@ while k lt np
     let reached = 0
     let seg = 0
   end
-  let e = wr[k]
-  if e le 0
+  let excess = wr[k]
+  if excess le 0
     let reached = 1
   end
   if reached eq 1
-    let worst = max(worst, e)
+    let worst = max(worst, excess)
   else
-    let seg = max(seg, e)
+    let seg = max(seg, excess)
   end
   let k = k + 1
 end
@@ -117,10 +117,10 @@ echo wrong_sign_pct = $&wrong
 * recovery and clip levels, case by case
 let rworst = 0
 let sworst = 0
-let c = 0
+let icase = 0
 foreach cs x_yp x_yn y_xp y_xn
-  let tr = c*60e-6 + 30.1e-6
-  let te = c*60e-6 + 60e-6
+  let tr = icase*60e-6 + 30.1e-6
+  let te = icase*60e-6 + 60e-6
   let inpre = inpre_{$cs}
   let inend = inend_{$cs}
   let inrec = inrec_{$cs}
@@ -146,13 +146,13 @@ foreach cs x_yp x_yn y_xp y_xn
   echo final_shift_{$cs}_pct = $&shift
   let rworst = max(rworst, rec)
   let sworst = max(sworst, abs(shift))
-  let c = c + 1
+  let icase = icase + 1
 end
 
 * same-sign returns
-let e = 0
+let ret = 0
 foreach ev same_x_yp_neg same_x_yp_pos same_x_yn_pos same_x_yn_neg same_y_xp_neg same_y_xp_pos same_y_xn_pos same_y_xn_neg
-  let tr = 245.1e-6 + e*15e-6
+  let tr = 245.1e-6 + ret*15e-6
   let te = tr + 9.9e-6
   let inend = inend_{$ev}
   let inrec = inrec_{$ev}
@@ -169,7 +169,7 @@ foreach ev same_x_yp_neg same_x_yp_pos same_x_yn_pos same_x_yn_neg same_y_xp_neg
   echo recover_{$ev}_us = $&rec
   echo wrong_{$ev}_pct = $&wev
   let rworst = max(rworst, rec)
-  let e = e + 1
+  let ret = ret + 1
 end
 echo recover_us = $&rworst
 echo final_shift_pct = $&sworst
