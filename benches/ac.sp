@@ -1,8 +1,8 @@
-* ac: small-signal bandwidth and peaking. From the current-sense input x with the voltage sense y held at
-* +80% and at -80% of full scale (+-160 mV), and from y with x at +-80 mV. Each -3 dB point is taken against the
-* same sweep's 100 Hz gain; bw_i_khz and bw_v_khz are the lower of each pair. Locked rows bandwidth_*.
-* Peaking is the largest gain above the 1 kHz gain in those four sweeps and at the four grid corners, from
-* either input (peaking.inc).
+* ac: small-signal bandwidth and peaking. From the current-sense input x with the voltage sense y held
+* at +80% and at -80% of full scale (+-160 mV), and from y with x at +-80 mV. Each -3 dB point is taken
+* against the same sweep's 100 Hz gain; bw_i_khz and bw_v_khz are the lower of each pair. Locked rows
+* bandwidth_*. Peaking is the largest gain above the 1 kHz gain in those four sweeps and at the four
+* grid corners, from either input (peaking.inc).
 .include frame.sp
 Vsup vdd 0 {vdd}
 Vpd pd 0 0
