@@ -56,12 +56,13 @@ transistors with the wire loads of benches/wires.sp.
 |---|---|---|---|
 | nonlinearity, nonlinearity_stretch, gain_error | grid | extracted | schematic + wire loads |
 | feedthrough_sigma, feedthrough_sigma_cold, feedthrough_nominal | zero | extracted | schematic + wire loads |
-| bandwidth_current, bandwidth_voltage | ac | extracted | schematic + wire loads |
+| bandwidth_current, bandwidth_voltage, ac_peaking | ac | extracted | schematic + wire loads |
 | gain_drift | drift | extracted | schematic + wire loads |
 | supply_current | idd | extracted | schematic + wire loads |
 | stability_* | loops | extracted | schematic + wire loads |
 | startup_*, wake_final_value, startup_residual, pd_* | wake | extracted | schematic + wire loads |
 | overrange_sign, overrange_recovery | overrange | extracted | schematic + wire loads |
+| step_overshoot, step_against, step_settle | step | extracted | schematic + wire loads |
 | supply_ripple_stretch | ripple | extracted | schematic + wire loads |
 | model_agreement, model_fs_agreement | model (command) | extracted, characterised and run | schematic + wire loads |
 | thd_current, thd_voltage | thd (command) | model characterised from extracted | model characterised from schematic |
@@ -84,8 +85,8 @@ transistors with the wire loads of benches/wires.sp.
 `make` netlists the schematics into build/spice/ (xschem, works with an empty HOME); `make blocks` runs the
 block benches (benches/blocks/) at the three corners outside sign-off; `python3 scripts/crossings.py`
 runs them at the corners and the five crossings and prints doc/crossings.md's tables; `make test` runs the
-tests of the project's scripts (grid fit, THD by FFT, drift, model fits, records, loop margins, overrange
-measures, wire loads, budget, plots, kit rules) on known-answer cases in tests/cases/.
+tests of the project's scripts (grid fit, THD by FFT, drift, model fits, records, loop margins, overrange,
+step and peaking measures, wire loads, budget, plots, kit rules) on known-answer cases in tests/cases/.
 
 ## Tools the project needs
 
