@@ -2,8 +2,9 @@
 
 These benches measure the dynamics of the subtraction on the drawn channel: full-scale steps inside the
 range, returns from overrange to the same sign, and gain peaking at the grid corners. The figures below
-come from the channel at commit 30fd3aa with the core and the mirror extracted, as `signoff sim` runs
-them; they fail their rows, as the architecture's analysis of the mirror's lag and of s3 predicts.
+come from the channel at commit 7d6723c (the ac bench at f96121d, which changes only its header
+comment) with the core and the mirror extracted, as `signoff sim` runs them. They fail their rows, as
+the architecture's analysis of the mirror's lag and of s3 predicts.
 
 ## 1. Step bench
 
@@ -83,7 +84,7 @@ the other it is the last corner. Two decks must fail (no output port, sweeps wit
 ## 4. Figures
 
 The table gives each new figure at the three corners (`signoff sim signoff/rhowatt.toml BENCH --corner
-CORNER`, run folders /work/runs/benches/step_base_*, or_* and ac_*).
+CORNER`, run folders /work/runs/benches/final_BENCH_CORNER).
 
 | figure | limit | typ | slow_cold | fast_hot | worst case |
 |---|---|---|---|---|---|
@@ -106,9 +107,12 @@ two at a time).
 
 | bench | typ | slow_cold | fast_hot | before |
 |---|---|---|---|---|
-| step | 61 s | 55 s | 49 s | new |
-| overrange | 144 s | 146 s | 137 s | 112 s at typ |
-| ac | 109 s | 121 s | see report | 67 s at typ |
+| step | 64 s | 53 s | 59 s | new |
+| overrange | 160 s | 127 s | 124 s | 112 s at typ |
+| ac | 97 s | 98 s | 71 s | 67 s at typ |
+
+The same benches took 61, 144 and 109 s at typ in earlier runs of the same decks, so the load of the
+machine moves these times by 10 to 15 %.
 
 The ac bench's time is mostly operating points of about 11 s each; a sweep's points cost a few seconds.
 The grid corners could also be read by eight ac sweeps, which would cost four more operating points.
