@@ -92,7 +92,7 @@ CORNER`, run folders /work/runs/benches/final_BENCH_CORNER).
 | step.against_pct (% FS) | <= 5 | 23.6 | 21.3 | 24.9 | y_up_xn |
 | step.settle_us (us) | <= 3 | 6.57 | 7.95 | 5.18 | x_up_yp |
 | overrange.wrong_sign_pct (% FS) | <= 5 | 39.4 | 32.4 | 22.4 | same_x_yp_pos |
-| overrange.recover_us (us) | <= 5 | 6.12 | 1e6 | 3.32 | same_y_xp_neg |
+| overrange.recover_us (us) | <= 5 | 6.12 | 1e6 | 3.32 | same_y_xp_neg; x_yp at fast_hot |
 | ac.peaking_db (dB) | <= 1 | 5.31 | 5.50 | 4.99 | x at (+FS, +FS); y at (-FS, +FS) at fast_hot |
 
 Before the same-sign returns the overrange bench read 17.7 % FS and 4.13 us at typ. The first four
