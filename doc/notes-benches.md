@@ -27,7 +27,7 @@ by 20 % FS (60 us). The schedule is given in the following table.
 benches/step.py reads the record (step.dat) and measures each step in its 10 us window. The value
 before the edge and the final value are time-weighted means over the last 1 us before the edge and
 before the next edge. The step's direction is that of the ideal output K*(x1*y1 - x0*y0), not that of
-the record.
+the record. Figures in % FS are of the output's full scale, 300.8 mV, as in the grid fit.
 
 - The excursion against the step is the largest move away from the value before the edge until out is
   halfway to its final value.
