@@ -1,12 +1,14 @@
 rhowatt design review record
 ============================
 
-The plan of record was reviewed three times before and during the design: the first review of the plan
-(R1-R11), a reading of the start-up, power-down and extraction cases (S1-S3), and the review of the
-second-phase plan (P1-P5). Each finding is kept here with its failing case, its severity, the fix or
-the reason for none, the test or run that covers it, and its latest figure. Figures name their run;
-"signoff run" is ``signoff run signoff/rhowatt.toml`` on this tree (typ / slow_cold / fast_hot), and
-block runs are ``scripts/run_block.sh benches/blocks/CELL.sp CORNER``.
+The plan of record was reviewed four times before and during the design: the first review of the plan
+(R1-R11), a reading of the start-up, power-down and extraction cases (S1-S3), the review of the
+second-phase plan (P1-P5) and the review of the fourth-phase plan on the dynamics of the subtraction
+(D1-D5). Each finding is kept here with its failing case, its severity, the fix or
+the reason for none, the test or run that covers it, and its latest figure. Each figure names the
+run that made it: "CI run of HASH" is ``signoff run signoff/rhowatt.toml`` (or the configuration
+named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, and block runs are
+``scripts/run_block.sh benches/blocks/CELL.sp CORNER`` on the commit named.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -145,3 +147,48 @@ block runs are ``scripts/run_block.sh benches/blocks/CELL.sp CORNER``.
      - Kit cparasitic, net by net comparison after drawing, one ddnwpsub diode per floating well.
      - doc/wire-loads.md; ac and loops at slow_cold with the wells' diodes.
      - rule raised from 1 to 3 fF a terminal; g1 407 fF extracted against 368 estimated.
+   * - D1
+     - The y path's moving lag was placed at the core's outputs, and a lag matched on I2' judged
+       insufficient for THD.
+     - high
+     - Read on the lag deck, the lag of I4 from I2 sits at g2 (195 of 230 ns at I1 = 1.8, I2 = 0.36 I0,
+       typ); a bias of 1 or 2 I0 through MC4 and MC6 moved it by 18 and 22 %. I2' now lags through a
+       1.4 pF MIM on its copy's cascode source (rw_gm CL), a lag that follows I2' as g2's follows I2.
+       The model's output lags and THD on transistors are the next phase's.
+     - lag deck benches/blocks/rw_lags.sp with doc/dynamics.py; step bench (y steps at x = -FS); ac
+       bench (ac_peaking from y); transistor THD at 10 kHz (make thd-transient).
+     - FIG_D1
+   * - D2
+     - On a 2 I0 step of I2, s3 moves before its loop answers and I6 dips; ripple keeps its own cause.
+     - high
+     - GM_V's op copy (2 I0 - I2) is pulled from s3 and s3 has six source units, so the shunt carries
+       2 I0 at every y. What remains is the charge that g2 and i2 give up while M2 turns on (design
+       notes); the budget of 0.03 I0 is not met and stands on signoff/pending.
+     - core bench (core.i6_step_dev_i0, 2 I0 steps at I1 = 0.2 and 1.8 I0); overrange rows; ripple
+       stretch row.
+     - FIG_D2
+   * - D3
+     - The mirror's drive loop read at one current only.
+     - high
+     - The loops bench reads the mirror's loop at x = +FS, -FS and -2FS (I6 = 0.2, 1.8 and 2 I0) at
+       every corner, and its least margin enters loops.pm_min_deg.
+     - loops bench, stability_all.
+     - FIG_D3
+   * - D4
+     - Peaking read with the driven input at zero, and a step row without a bound on the excursion
+       against the step, let the targeted faults through.
+     - medium
+     - ac_peaking reads the four sweeps and both inputs at the four grid corners; the step bench bounds
+       the excursion against the step (step_against).
+     - ac bench (ac_peaking, tests/test_peaking.py); step bench (step_overshoot, step_against,
+       step_settle, tests/test_step.py).
+     - FIG_D4
+   * - D5
+     - A passive mirror fast enough fails matching, and strong inversion at I0 does not fit the
+       headroom rows.
+     - medium
+     - The mirror's gate is driven with a bias of its own; the pair stays as strongly inverted as the
+       100 mV rows allow, its gm/Id is stated in the datasheet, and mirror-strong-inversion stands on
+       signoff/pending with the analysis.
+     - signoff/rw_mirror.toml rows; benches/blocks/rw_mirror_gmid.sp.
+     - FIG_D5

@@ -255,10 +255,15 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   gates against gm(M2) at 0.36 I0. Tried in a copy of the core: an ideal bias of 1 I0 and then 2 I0
   through MC4 and MC6, returned at o4 and o6, moved the lag to 189 and 179 ns, and the budget's y-step
   excursion against the step (x at -FS) from 40.5 to 33.9 and 32.2 % FS (doc/dynamics.py, typ). A lag
-  on I2' equal to g2's at the same I2 brings the predicted excursion to zero at both signs of x. Not
-  built in this phase: I2' comes from GM_V's copy, which has no such lag; taking it from a copy of M2
-  on g2 (into the mirror's input) doubles the mirror's range, and the output-node bias costs
-  feedthrough margin for little. The step_against row stands on signoff/pending with this reading.
+  on I2' equal to g2's at the same I2 brings the predicted excursion to zero at both signs of x.
+- **A y step at x = -FS went the wrong way.** The step bench read 23.6 % FS against the step on y from
+  -80 to +80 % FS at x = -FS (typ), as the lag at g2 above predicts: I4 carries 1.8 times the step
+  behind g2, I2' none. Fix: a MIM CL on hon2, the source of I2' copy's cascode in rw_gm, so that I2'
+  lags with gm(MOON2C)/CL, which follows I2' as g2's lag follows I2. With the core's s3 feed-forward
+  (below) at typ: CL 0 read 33.7 % FS against and 19.5 % FS of overshoot on that step; 2 pF 0.01 and
+  28.9; 1.4 pF 0.01 and 23.1 (`signoff sim signoff/rhowatt.toml step --corner typ` on the tree with the step bench, the s3 feed-forward and each CL; mirror as at 36a20ab). CL at
+  1.4 pF was kept. The same change took ac peaking from y to 0 dB at every grid corner and bw_v from
+  460 to 669 kHz (2 pF, typ). The remaining overshoot follows the s3 dip of I6.
 - **Small-signal lags under-read the x step.** The budget predicts 34.5 % FS of overshoot on the x step
   at y = +FS (typ) from the lags at 0.36 I0, while the channel drove out to the rail: the mirror's gate,
   charged by a share of I6, slews on a full-scale step and its small-signal lag does not hold. The budget
