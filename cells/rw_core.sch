@@ -19,6 +19,8 @@ C {iopin.sym} -400 -160 0 0 {name=p12 lab=vbnc}
 C {ipin.sym} -400 -120 0 0 {name=p13 lab=pd}
 C {ipin.sym} -400 -80 0 0 {name=p14 lab=pdb}
 C {iopin.sym} -400 -40 0 0 {name=p15 lab=s3g}
+C {iopin.sym} -400 40 0 0 {name=p16 lab=s3}
+T {s3: GM_V's complementary copy (I0 - i2) is pulled from here, so the shunt MN carries a constant 2 I0 and s3 holds still on a y step} -400 80 0 0 0.2 0.2 {}
 T {s3g: the shunt MN's gate, joined to i3 (d3) by the level above; the s3 loop breaks here} -400 0 0 0 0.2 0.2 {}
 T {============================================================
 rw_core.sch: PMOS translinear core, two overlapping loops
@@ -102,12 +104,12 @@ C {lab_pin.sym} 1180 300 0 0 {name=l62 lab=i5}
 C {lab_pin.sym} 1220 270 0 0 {name=l63 lab=g5}
 C {lab_pin.sym} 1220 300 0 0 {name=l64 lab=g5}
 T {MS5} 1260 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 460 0 0 {name=PS[4:0] l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 460 0 0 {name=PS[5:0] l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 490 0 0 {name=l65 lab=s3}
 C {lab_pin.sym} 280 460 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 320 430 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 320 460 0 0 {name=l68 lab=vdd}
-T {PS: 5 vbp units feed s3 (5 I0 = I3 + I2 + I5 + shunt >= 1.36 I0)} 360 450 0 0 0.2 0.2 {}
+T {PS: 6 vbp units feed s3 (6 I0 = I3 + I5 + I2 + (2 I0 - I2) from port s3 + shunt, so the shunt keeps 2 I0 whatever y)} 360 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 620 0 0 {name=MN l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 590 0 0 {name=l69 lab=s3}
 C {lab_pin.sym} 280 620 0 0 {name=l70 lab=s3g}

@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 300 {}
+B 4 -60 -20 60 320 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -53,5 +53,8 @@ T {pdb} -55 254 0 0 0.2 0.2 {}
 B 5 -62.5 277.5 -57.5 282.5 {name=s3g dir=inout}
 L 4 -80 280 -60 280 {}
 T {s3g} -55 274 0 0 0.2 0.2 {}
-T {@symname} -50 285 0 0 0.25 0.25 {}
+B 5 -62.5 297.5 -57.5 302.5 {name=s3 dir=inout}
+L 4 -80 300 -60 300 {}
+T {s3} -55 294 0 0 0.2 0.2 {}
+T {@symname} -50 305 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}

@@ -9,7 +9,7 @@ UNIT    = dict(w="30u", l="0.5u", ng="2")        # loop unit: IC0 at fast_hot, L
 CASCODE = dict(w="150u", l="0.5u", ng="10")      # shifts and cascodes: partners see one VSD
 ML      = dict(w="40u", l="1u", ng="4")          # level shift: two VSGs within 1.7 V at slow_cold
 PS      = dict(w="2u", l="4u", ng="1")           # one vbp unit of the s3 source
-PS_COUNT = 5                                     # 5 I0 into s3
+PS_COUNT = 6                                     # 6 I0 into s3: shunt at 2 I0 with GM_V's op out of s3
 MN      = dict(w="1u", l="6u", ng="1")           # s3 shunt: long for VGS >= 0.8 V and low loop gain
 MQ      = dict(w="0.5u", l="0.5u", ng="1")       # pd clamps: least size
 CC      = dict(w="25u", l="25u")                 # dominant pole of the s3 loop, on d3
@@ -273,7 +273,7 @@ for j in range(3):
 rect("Metal1", GATE_X[0] - 0.6, strap - 0.13, GATE_X[2] - 0.3, strap + 0.13)
 label("pdb", "Metal1", GATE_X[1] - 0.44, strap)
 
-# PS[4:0]: drains on an s3 line to the s3 vertical, gates on one vbp strap
+# PS[5:0]: drains on an s3 line to the s3 vertical, gates on one vbp strap
 S3_X = 2 * XMID - SIDE_X["s"]
 ps_pitch = um(PS["l"]) + 1.5
 PS_X = [S3_X - 2.0 - ps_pitch * (PS_COUNT - k) for k in range(PS_COUNT)]
@@ -299,6 +299,7 @@ stripes, height, strap = mos("n", MN, mn_x, N_Y)
 stub(stripes[0], TIE_Y + 0.5, N_Y)
 stack(stripes[1], N_Y + 0.5, 1, 3)
 vwire("Metal3", S3_X, N_Y + 0.5, TOP_ROW - 1.5)
+label("s3", "Metal3", S3_X, -20.0)
 label("s3g", "Metal1", mn_x + 0.34 + um(MN["l"]) / 2, strap)
 
 I3_X = 2 * XMID - XI3

@@ -15,7 +15,9 @@ Vh0 i0p 0 0.6
 * core, wired as in the channel
 Vm3 i3 i3g 0
 Vm5 i5 i5g 0
-xcore vdd 0 i1 i2 i3 i5 o4 o6c vbp vbpc vbn vbnc pd pdb i3 rw_core
+xcore vdd 0 i1 i2 i3 i5 o4 o6c vbp vbpc vbn vbnc pd pdb i3 s3 rw_core
+* GM_V's op copy out of s3, as in the channel
+Bi2c s3 0 I = max(2*i(Vm3) - i(Vm2), 0)
 Vo4 o4 0 0.6
 Vm6 o6c o6 0
 xmir 0 o6 mo vbnc mg mg rw_mirror

@@ -52,10 +52,10 @@ def test_inner_nets_carry_their_terminals(tmp_path, monkeypatch):
 
 def test_route_only_between_instances_or_to_a_pin(tmp_path, monkeypatch):
     caps, _, _ = generate(tmp_path, monkeypatch)
-    assert caps["Xw_top_n1"][:2] == ("xdut.n1", 2 + 20 + 3 * 6)       # joins xa and xp
+    assert caps["Xw_top_n1"][:2] == ("xdut.n1", 2 + 20 + 3 * 3)       # joins xa and the drawn xp
     assert caps["Xw_top_inp"][:2] == ("inp", 2 + 20 + 3 * 2)          # pins by their bench names
     assert caps["Xw_top_bias"][:2] == ("bias", 2 + 20 + 3 * 1)
-    assert caps["Xw_top_out"][:2] == ("out", 2 + 20 + 3 * 1)          # a pin on the drawn cell
+    assert caps["Xw_top_out"][:2] == ("out", 2 + 20)                  # a pin on the drawn cell: route only
     assert caps["Xw_top_fab"][:2] == ("xdut.fab", 2 + 3 * 2)          # undrawn port pair: no route
     assert caps["Xw_top_fab"][2].endswith("$ port pair of xa")
 
@@ -71,6 +71,8 @@ def test_drawn_cell_keeps_only_its_wells(tmp_path, monkeypatch):
 
 def test_undrawn_pair_gets_its_wiring(tmp_path, monkeypatch):
     caps, diodes, _ = generate(tmp_path, monkeypatch, drawn=())
+    assert caps["Xw_top_n1"][:2] == ("xdut.n1", 2 + 20 + 3 * 6)       # both cells' terminals
+    assert caps["Xw_top_out"][:2] == ("out", 2 + 20 + 3 * 1)
     assert caps["Xw_top_pg"][:2] == ("xdut.pg", 2 + 3 * 5)
     assert caps["Xw_top_pg"][2].endswith("$ port pair of xp")
     # P1 alone: (2 + 2) x (1 + 2*0.9 + 2) um

@@ -25,12 +25,19 @@ Fbnc vdd vbnc Vi0m 1
 Xbnc vbnc vbnc ncs 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
 
 * the core, s3 loop closed through the probe
-xcore vddc 0 i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc 0 vddc s3g rw_core
+xcore vddc 0 i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc 0 vddc s3g s3 rw_core
 xp_s3 i3 s3g loop_probe
 
 * inputs I1, I2
+* Bi2s adds the transient's step of I2 (0 to 2 I0) and carries nothing at DC; Vi2m reads the sum.
 Ii1 i1 0 DC 1u AC 0
-Ii2 i2 0 DC 1u AC 0
+Ii2 i2 i2m DC 1u AC 0
+Vi2step i2step 0 pwl(0 0 2u 0 2.1u 2 8u 2 8.1u 0)
+Bi2s i2 i2m I = v(i2step)*i(Vi0m)
+Vi2m i2m 0 0
+
+* GM_V's complementary copy 2 I0 - I2 out of s3, as its op output in the channel
+Bi2c s3 0 I = max(2*i(Vi0m) - i(Vi2m), 0)
 
 * I3, I5: ideal I0 under the copies' cascode, so d3 and g5 see a cascoded sink
 Xs3c i3 vbnc s3n 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
@@ -165,6 +172,68 @@ if (fg2 < 0) | (fy < 0)
   let nerr = nerr + 1
 end
 alter @Ii2[acmag] = 0
+
+* ================= I2 stepped by 2 I0, I1 at 0.2 and 1.8 I0 =================
+* I6 should not move; its largest departure from the value it settles to after each edge, in I0
+alter Ii2 dc = 0
+set i6w = -1
+set s3w = -1
+set i1tag = ( lo hi )
+foreach f1 0.2 1.8
+  let a1 = $f1*$i0s
+  alter Ii1 dc = $&a1
+  tran 5n 14u 0 20n
+  let i6 = i(Vo6)/$i0s
+  let s3v = v(s3)
+  meas tran i6up find i6 at=7.9u
+  meas tran i6dn find i6 at=13.9u
+  meas tran s3up find s3v at=7.9u
+  meas tran s3dn find s3v at=13.9u
+  meas tran i6upmax max i6 from=2u to=8u
+  meas tran i6upmin min i6 from=2u to=8u
+  meas tran i6dnmax max i6 from=8u to=14u
+  meas tran i6dnmin min i6 from=8u to=14u
+  meas tran s3upmax max s3v from=2u to=8u
+  meas tran s3upmin min s3v from=2u to=8u
+  meas tran s3dnmax max s3v from=8u to=14u
+  meas tran s3dnmin min s3v from=8u to=14u
+  if (length(i6up) = 0) | (length(i6dn) = 0) | (length(s3up) = 0) | (length(s3dn) = 0) | (length(i6upmax) = 0) | (length(i6upmin) = 0) | (length(i6dnmax) = 0) | (length(i6dnmin) = 0) | (length(s3upmax) = 0) | (length(s3upmin) = 0) | (length(s3dnmax) = 0) | (length(s3dnmin) = 0)
+    echo "ERROR: a step measure did not run at I1 = $f1 I0"
+    let nerr = nerr + 1
+  else
+    let dup = i6upmax - i6up
+    let dup = (dup + i6up - i6upmin + abs(dup - i6up + i6upmin))/2
+    let ddn = i6dnmax - i6dn
+    let ddn = (ddn + i6dn - i6dnmin + abs(ddn - i6dn + i6dnmin))/2
+    let sup = s3upmax - s3up
+    let sup = 1000*(sup + s3up - s3upmin + abs(sup - s3up + s3upmin))/2
+    let sdn = s3dnmax - s3dn
+    let sdn = 1000*(sdn + s3dn - s3dnmin + abs(sdn - s3dn + s3dnmin))/2
+    echo "i6_step_up_i0_$i1tag[1] = $&dup"
+    echo "i6_step_down_i0_$i1tag[1] = $&ddn"
+    echo "s3_step_up_mv_$i1tag[1] = $&sup"
+    echo "s3_step_down_mv_$i1tag[1] = $&sdn"
+    if (dup >= 0) & (dup < 1e3) & (ddn >= 0) & (ddn < 1e3)
+    else
+      echo "ERROR: the I6 step figure gave no number at I1 = $f1 I0"
+      let nerr = nerr + 1
+    end
+    let w = $i6w
+    let w = (w + dup + abs(w - dup))/2
+    let w = (w + ddn + abs(w - ddn))/2
+    set i6w = $&w
+    let w = $s3w
+    let w = (w + sup + abs(w - sup))/2
+    let w = (w + sdn + abs(w - sdn))/2
+    set s3w = $&w
+  end
+  shift i1tag
+end
+echo "i6_step_dev_i0 = $i6w"
+echo "s3_step_mv = $s3w"
+let lo = 0.36*$i0s
+alter Ii2 dc = $&lo
+alter Ii1 dc = $&lo
 
 * ================= s3 loop at the least currents =================
 set loops = ( s3 )

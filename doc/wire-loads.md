@@ -9,7 +9,11 @@ to vss, which follows the cap corner, of
 
     C = 2 fF + 3 fF per device terminal on the net (MOS drain, gate and source; each passive terminal)
 
-and a net that joins two or more blocks or reaches a pin 20 fF more for its route. A loop's port pair that
+and a net that joins two or more blocks or reaches a pin 20 fF more for its route. On such a net a drawn
+cell's terminals count nothing, since its extraction holds the wire to each of them: the core's s3, which
+GM_V's op copy reaches, carries 128 terminals inside the core and read 406 fF when they were counted
+again, which slowed the s3 loop enough to move the overrange figure at fast_hot from 9.9 to 41.9% FS
+(benches/overrange.sp, fast_hot, drawn core). A loop's port pair that
 the top level joins on one cell is wired inside that cell, so it carries its terminals only, and nothing
 at all on a drawn cell, whose extraction holds it. Each PMOS well that is not on vdd gets one kit
 ddnwpsub diode to vss, because neither the MOS model nor the extraction carries a floating well's
