@@ -1,0 +1,112 @@
+# rhowatt design notes: s3 on a y step, and the output through the wakes
+
+Entries in the form of doc/design-notes.md (what failed, its cause, its fix), for the core's s3 node on a
+step of y and for the output during start-up. Figures name the bench, the corner and the run that made
+them. "Schematic" is scripts/run_block.sh on build/spice/rw_core.spice; "extracted" is signoff on the
+drawn core.
+
+## 1. s3 on a step of y
+
+### 1.1 What failed
+
+The core bench now steps I2 from 0 to 2 I0 and back (0.1 us edges) with I1 at 0.2 I0 and at 1.8 I0 and
+prints the largest move of I6 from the value it settles to after each edge, in units of I0
+(core.i6_step_dev_i0). I6 = I1*I5/I3 does not depend on I2, so every move is an error. Before the
+change (schematic, project at 36a20ab) it read:
+
+| corner | I1 = 0.2 I0, up / down | I1 = 1.8 I0, up / down | i6_step_dev_i0 | largest move of s3 (mV) |
+|---|---|---|---|---|
+| typ | 0.135 / 0.157 | 0.893 / 0.733 | 0.893 | 325 |
+| slow_cold | 0.124 / 0.185 | 0.785 / 0.718 | 0.785 | 398 |
+| fast_hot | 0.182 / 0.094 | 1.044 / 0.759 | 1.044 | 177 |
+
+In the channel the same event, y from +2FS to -2FS at x = -FS, was the worst overrange event at
+fast_hot (overrange_sign 10.7 % FS, signoff sim overrange --corner fast_hot at 36a20ab).
+
+### 1.2 Cause
+
+The current that leaves s3 through M2 is I2, so the shunt MN carried 3 I0 - I2 and had to swing by 2 I0
+on the step. Its gate is d3, which moves only as fast as the s3 loop (about 1.3 MHz), so s3 rose or fell
+by tens of mV before the loop answered; g5 follows s3 through M5, and I6 moved with it. Two smaller
+terms remain after any fix at s3 alone. The level shift ML carries I1 + I4 + I6, which doubles when I2
+goes from 0 to 2 I0, so s1 moves by about 58 mV at fast_hot and s3 must follow it through the loop.
+And M2's current lags the sink while g2 slews (about 0.3 us from I2 = 0, where M2 is off), so a
+feed-forward current that arrives with the sink is early by that much.
+
+### 1.3 Fix
+
+GM_V's op output, a cascoded copy of its inp-side shunt (I0 - i2 = 2 I0 - I2), was tied to vdd. It is
+now pulled from s3 (new core port s3), so the current that leaves s3 through M2 and the copy is 2 I0 at
+every y. The s3 source grows from 5 to 6 vbp units, so MN carries 2 I0 at every input, the current it
+carried at y = 0 before. The channel's supply current is unchanged at y = 0: the copy's I0 now reaches
+s3 through PS instead of straight from vdd. The layout gains the sixth PS unit and the s3 pin
+(layout/rw_core.py).
+
+After the change (core bench, extracted, signoff run signoff/rw_core.toml, run folder
+/work/runs/core/so):
+
+| corner | I1 = 0.2 I0, up / down | I1 = 1.8 I0, up / down | i6_step_dev_i0 | s3 move (mV) | nl_pct | pm_s3_deg |
+|---|---|---|---|---|---|---|
+| typ | 0.158 / 0.058 | 0.510 / 0.276 | 0.510 | 59 | 0.152 | 83.1 |
+| slow_cold | 0.153 / 0.061 | 0.504 / 0.279 | 0.504 | 53 | 0.146 | 87.9 |
+| fast_hot | 0.133 / 0.055 | 0.460 / 0.280 | 0.460 | 71 | 0.131 | 74.9 |
+
+The budget of 0.03 I0 is not met: the figure halves at fast_hot but stays 15 times over. The channel
+figures are in section 1.5.
+
+### 1.4 Attempts toward 0.03 I0
+
+Each was run on the schematic core at fast_hot with I1 = 1.8 I0 (the worse case), from a copy of the
+core bench's netlist (run folder /work/runs/core/dbg); up / down in I0.
+
+1. GM_V's op copy into s3, six PS units (the fix above): 0.475 / 0.303 (schematic).
+2. With 1, a capacitor between s1 and s3, so that s3 follows s1's move at once: 2 pF gave 0.522 / 0.256,
+   10 pF 0.453 / 0.165. s3's capacitance to the substrate and to g2 keeps the division far from 1.
+3. With 1, the s3 loop's CC at half and at a quarter of its area: 0.463 / 0.288 and 0.417 / 0.267. The
+   loop's second integrator (s3 itself) and the g2 and g5 poles, not CC alone, set its speed.
+4. A complementary translinear pair: M2c (diode on s3, its own level shift, sunk by the op copy) and M4c
+   (gate g2c, source s1, drain to vss through a cascode), 40 units each and 10 units each, so that ML
+   carries I1 + 2 I1 + I6 at every y: 0.385 / 0.300 and 0.431 / 0.182. s1 no longer moves at DC, but
+   M2c turns off fast while M2 turns on slowly, and both s1 and s3 see the dip of their sum.
+5. ML replaced by an ideal source that holds s1 (a diagnostic, not a design): 0.492 / 0.268. Holding s1
+   alone gains nothing, so what is left is the timing of M2's current against the copy's at s3.
+
+What is left is the charge that the sink takes out of g2 and i2 while M2 turns on: it comes out of those
+nodes' capacitance to ground and to s1, not out of s3, so s3 receives it as an excess until M2 carries
+the sink's current. Holding I6 within 0.03 I0 at I6 = 1.8 I0 asks s3 to track g1 within about 0.7 mV
+(1.7 % of I6, n*VT near 40 mV at fast_hot) through a 0.1 us edge, against a loop that crosses over near
+1.3 MHz. A route not yet tried moves g2's and i2's capacitance onto s3 (a capacitor of about 2 pF from
+g2 to s3), so that every charge the sink draws comes out of s3 at once; it halves the g2 pole and spends
+the y bandwidth and the 10 kHz THD margin, so both would have to be recorded with it.
+
+### 1.5 The channel
+
+Overrange (signoff sim signoff/rhowatt.toml overrange, drawn core and mirror extracted). The second
+line is the core's change alone, with the wire estimate of section 1.6 applied to s3 only (25 fF); the
+third is the estimate's change alone on the core of 36a20ab.
+
+| build | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| 36a20ab | 17.7 % FS | 0 | 10.7 % FS (y step +2FS to -2FS at x = -FS) |
+| op copy into s3, wire rule of 36a20ab | not run | not run | 9.9 % FS (x step +FS to -FS at y = +50 % FS) |
+| wire rule of section 1.6, core of 36a20ab | 9.9 % FS | not run | 11.0 % FS |
+| op copy into s3 and the wire rule of 1.6 | 0 (recovery 4.04 us) | 0 (recovery 4.83 us) | 0 (recovery 3.22 us) |
+
+At fast_hot the y step is no longer the worst event once the copy feeds s3; what is left there is the
+x step, which rings through the mirror and moves by several % FS with small changes elsewhere (the
+pending row's own note). The last row meets the 5 % FS row at all three corners, but it holds only
+with both changes, and the mirror being rebuilt will move it again. Recovery at slow_cold (4.83 us
+against 5 us) is close to its row and has not been compared with 36a20ab at that corner.
+
+The s3 loop in the channel (loops bench, fast_hot): 67.1 deg, against 66.2 deg at 36a20ab;
+pm_min_deg 62.9 (the TIA). Not yet run in the channel: loops at typ and slow_cold, idd, zero.
+
+### 1.6 The wire estimate counted a drawn cell's terminals twice
+
+With s3 a port of the core, scripts/wireload.py gave the net joining GM_V's op to s3 406 fF: 20 fF of
+route and 3 fF for each of the 128 device terminals on s3 inside the drawn core, whose extraction
+already carries that wiring. That capacitance slowed the s3 loop so much that the x step at y = +50 % FS
+rang to 41.9 % FS of wrong sign at fast_hot (overrange bench; 9.9 % FS with 25 fF there). Fix: on a
+net between blocks, a drawn cell's terminals count nothing. The other nets that reach the core or the
+mirror lose 3 to 27 fF each (i1, i2, i3 and i5 34-37 to 25 fF, n 49 to 37, o6 49 to 22, pdb 52 to 43,
+vbp 154 to 139); tests/test_wireload.py holds the rule on both a drawn and an undrawn case.
