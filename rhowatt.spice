@@ -4,7 +4,7 @@
 .subckt rhowatt vdd vss isp isn vsp vsn vref out pd
 
 * ---- I0 generator and bias lines
-xi0   vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc vbp                rw_i0gen
+xi0   vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc vbp live           rw_i0gen
 
 * ---- transconductors
 * Unused outputs go to vdd, so both sides of each GM load their X nodes alike. GM_V's op copy
@@ -17,5 +17,5 @@ xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc pd pdb i3 s3          rw_core
 xmir  vss o6 n vbnc mg mg                                              rw_mirror
 
 * ---- transimpedance output stage
-xtia  vdd vss n vref out vbp vbpc vbn vbnc pd pdb out                  rw_tia
+xtia  vdd vss n vref out vbp vbpc vbn vbnc pd pdb out live             rw_tia
 .ends rhowatt

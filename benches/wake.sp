@@ -8,6 +8,8 @@
 * time from the release to out within 1% FS of the final value, for good).
 * startup_residual_pct: the current left in the I0 generator's start-up path (its two pull-down devices
 * Ms1, Ms2 on vbp and vbpc) over 590-600 us, after the pd release, in % of I0 (the pass device Mp0's current, which R0 carries) [R7].
+* out_max_v: the highest out through both wakes (0-199 us from the supply ramp, 300-600 us from the pd
+* release); out_max_supply_v and out_max_pd_v give each.
 * A band never reached, or left again before the end, prints 1e6 us. Locked rows startup_pd, startup_supply.
 .include frame.sp
 Vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -52,6 +54,23 @@ meas tran isu_end avg isu from=590u to=600u
 let i0 = abs(@n.xdut.xi0.xmp0.nsg13_hv_pmos[ids])
 meas tran i0_end avg i0 from=590u to=600u
 let su_res = 100*isu_end/i0_end
+
+* highest output through each wake
+let out_max_sup = -1
+let out_max_pdr = -1
+meas tran out_max_sup max v(out) from=0 to=199u
+meas tran out_max_pdr max v(out) from=300u to=600u
+if (out_max_sup < 0) | (out_max_pdr < 0)
+  echo "ERROR: the output maximum was not measured"
+  quit 1
+end
+let omax = out_max_sup
+if out_max_pdr > omax
+  let omax = out_max_pdr
+end
+echo "out_max_supply_v = $&out_max_sup"
+echo "out_max_pd_v = $&out_max_pdr"
+echo "out_max_v = $&omax"
 echo "startup_residual_pct = $&su_res"
 let pd_idd = -1e6*pd_isup
 let pd_outmv = 1e3*pd_out

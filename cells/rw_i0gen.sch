@@ -20,6 +20,7 @@ C {opin.sym} 0 60 0 0 {name=p10 lab=vbpc}
 C {opin.sym} 0 100 0 0 {name=p11 lab=vbn}
 C {opin.sym} 0 140 0 0 {name=p12 lab=vbnc}
 C {iopin.sym} 0 180 0 0 {name=p13 lab=vo}
+C {opin.sym} 0 240 0 0 {name=p14 lab=live}
 T {vo: the OTA output, joined to vbp by the level above; the I0 loop breaks here} 0 200 0 0 0.18 0.18 {}
 T {pd buffer: pdb = not pd (port), pdi = not pdb (internal, buffered pd)} 260 -340 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=Mpi1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -235,27 +236,27 @@ C {lab_pin.sym} 4620 -40 0 1 {name=l160 lab=vss}
 T {clamps x low in pd} 4650 -60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4300 100 0 0 {name=Mi1p w=0.45u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {budget: start-up [R7]} 4350 102 0 0 0.18 0.18 {}
-C {lab_pin.sym} 4320 130 0 1 {name=l161 lab=xb}
+C {lab_pin.sym} 4320 130 0 1 {name=l161 lab=live}
 C {lab_pin.sym} 4280 100 0 0 {name=l162 lab=x}
 C {lab_pin.sym} 4320 70 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 4320 100 0 1 {name=l164 lab=vdd}
-T {x -> xb -> sd: two small inverters, no static current} 4350 80 0 0 0.18 0.18 {}
+T {x -> live -> sd: two small inverters, no static current; live (port) is low while the start-up injects and high once I0 flows and in pd} 4350 80 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4300 200 0 0 {name=Mi1n w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {inverter NMOS 0.45/1: small, L 1u limits crowbar; budget: start-up [R7]} 4350 180 0 0 0.18 0.18 {}
-C {lab_pin.sym} 4320 170 0 1 {name=l165 lab=xb}
+C {lab_pin.sym} 4320 170 0 1 {name=l165 lab=live}
 C {lab_pin.sym} 4280 200 0 0 {name=l166 lab=x}
 C {lab_pin.sym} 4320 230 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 4320 200 0 1 {name=l168 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4600 100 0 0 {name=Mi2p w=0.45u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {inverter PMOS 0.45/1, as Mi1p; budget: start-up [R7]} 4650 80 0 0 0.18 0.18 {}
 C {lab_pin.sym} 4620 130 0 1 {name=l169 lab=sd}
-C {lab_pin.sym} 4580 100 0 0 {name=l170 lab=xb}
+C {lab_pin.sym} 4580 100 0 0 {name=l170 lab=live}
 C {lab_pin.sym} 4620 70 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 4620 100 0 1 {name=l172 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 200 0 0 {name=Mi2n w=0.45u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {inverter NMOS 0.45/1, as Mi1n; budget: start-up [R7]} 4650 180 0 0 0.18 0.18 {}
 C {lab_pin.sym} 4620 170 0 1 {name=l173 lab=sd}
-C {lab_pin.sym} 4580 200 0 0 {name=l174 lab=xb}
+C {lab_pin.sym} 4580 200 0 0 {name=l174 lab=live}
 C {lab_pin.sym} 4620 230 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 4620 200 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4900 200 0 0 {name=Ms0 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 240 60 240 {}
-L 4 -60 -20 -60 240 {}
-L 4 60 -20 60 240 {}
+L 4 -60 260 60 260 {}
+L 4 -60 -20 -60 260 {}
+L 4 60 -20 60 260 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -49,5 +49,8 @@ T {vbnc} -55 214 0 0 0.2 0.2 {}
 B 5 -82.5 237.5 -77.5 242.5 {name=vo dir=inout}
 L 4 -100 240 -80 240 {}
 T {vo} -75 234 0 0 0.2 0.2 {}
-T {@symname} -55 245 0 0 0.25 0.25 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=live dir=out}
+L 4 -80 260 -60 260 {}
+T {live} -55 254 0 0 0.2 0.2 {}
+T {@symname} -55 265 0 0 0.25 0.25 {}
 T {@name} -55 -45 0 0 0.25 0.25 {}

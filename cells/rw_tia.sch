@@ -20,6 +20,7 @@ C {ipin.sym} 0 0 0 0 {name=p9 lab=vbnc}
 C {ipin.sym} 0 40 0 0 {name=p10 lab=pd}
 C {ipin.sym} 0 80 0 0 {name=p11 lab=pdb}
 C {iopin.sym} 0 120 0 0 {name=p12 lab=lbd}
+C {ipin.sym} 0 160 0 0 {name=p13 lab=live}
 T {Input stage} 300 -340 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -260 0 0 {name=MT[3:0] w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -290 0 1 {name=l1 lab=vdd}
@@ -109,3 +110,55 @@ C {lab_pin.sym} 2120 250 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 2080 220 0 0 {name=l53 lab=pd}
 C {lab_pin.sym} 2120 220 0 1 {name=l54 lab=vss}
 T {pd switch: driver gate d1 to vss, so MD is off and lbd does not fight MSO} 2150 195 0 0 0.18 0.18 {}
+T {Start-up hold} 2100 300 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 860 0 0 {name=MHP w=0.45u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 830 0 1 {name=lh7a lab=vdd}
+C {lab_pin.sym} 2120 890 0 1 {name=lh7b lab=hn}
+C {lab_pin.sym} 2080 860 0 0 {name=lh7c lab=hold}
+C {lab_pin.sym} 2120 860 0 1 {name=lh7d lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 960 0 0 {name=MHN w=0.45u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 930 0 1 {name=lh8a lab=hn}
+C {lab_pin.sym} 2120 990 0 1 {name=lh8b lab=vss}
+C {lab_pin.sym} 2080 960 0 0 {name=lh8c lab=hold}
+C {lab_pin.sym} 2120 960 0 1 {name=lh8d lab=vss}
+T {MHP, MHN 0.45u/4u: inverter hold -> hn; long L limits the crowbar current while hold falls slowly; no static current} 2150 835 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1080 0 0 {name=MPU w=0.45u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1050 0 1 {name=lh9a lab=vdd}
+C {lab_pin.sym} 2120 1110 0 1 {name=lh9b lab=d1}
+C {lab_pin.sym} 2080 1080 0 0 {name=lh9c lab=hn}
+C {lab_pin.sym} 2120 1080 0 1 {name=lh9d lab=vdd}
+T {MPU 0.45u/4u: while hold is high it lifts d1 (about 20 uA) above its operating point from the moment the start-up begins, before the tail current flows, so MD holds out low while the bias starts; M2 conducting backwards stops d1 near 1.3 V} 2150 1055 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MAS w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 1 {name=lh10a lab=a}
+C {lab_pin.sym} 2120 1230 0 1 {name=lh10b lab=vss}
+C {lab_pin.sym} 2080 1200 0 0 {name=lh10c lab=hold}
+C {lab_pin.sym} 2120 1200 0 1 {name=lh10d lab=vss}
+T {MAS 1u/0.5u: shorts the first stage's mirror (a) while hold is high, so that MLB cannot pull d1 down even at the start-up's I0 overshoot (up to 7 I0); it lets go last, as hold falls through its threshold over about 2 us, and d1 comes down to its operating point under the loop} 2150 1175 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 380 0 0 {name=MR0 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 350 0 1 {name=lh2a lab=hold}
+C {lab_pin.sym} 2120 410 0 1 {name=lh2b lab=vss}
+C {lab_pin.sym} 2080 380 0 0 {name=lh2c lab=pd}
+C {lab_pin.sym} 2120 380 0 1 {name=lh2d lab=vss}
+T {MR0 0.5u/0.5u: empties hold in pd, where MSO and MSD take over} 2150 355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 500 0 0 {name=MR2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 1 {name=lh3a lab=vdd}
+C {lab_pin.sym} 2120 530 0 1 {name=lh3b lab=hold}
+C {lab_pin.sym} 2080 500 0 0 {name=lh3c lab=live}
+C {lab_pin.sym} 2120 500 0 1 {name=lh3d lab=vdd}
+T {MR2 2u/0.5u: sets hold while the I0 start-up injects (live low, about 0.5 us); charges CT to the rail in that time} 2150 475 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 620 0 0 {name=MK1 w=0.45u l=150u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 590 0 1 {name=lh4a lab=hold}
+C {lab_pin.sym} 2120 650 0 1 {name=lh4b lab=hk}
+C {lab_pin.sym} 2080 620 0 0 {name=lh4c lab=pdb}
+C {lab_pin.sym} 2120 620 0 1 {name=lh4d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 740 0 0 {name=MK2 w=0.45u l=150u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 710 0 1 {name=lh5a lab=hk}
+C {lab_pin.sym} 2120 770 0 1 {name=lh5b lab=vss}
+C {lab_pin.sym} 2080 740 0 0 {name=lh5c lab=pdb}
+C {lab_pin.sym} 2120 740 0 1 {name=lh5d lab=vss}
+T {MK1, MK2 0.45u/150u in series, gates on pdb: about 0.4 uA that empties CT once I0 flows, 0.36-0.44 uA over the corners (strong inversion, long L), not a copy of I0, whose start-up overshoot it must outlast} 2150 595 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 620 0 0 {name=CT model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 590 0 0 {name=lh6a lab=hold}
+C {lab_pin.sym} 2400 650 0 0 {name=lh6b lab=vss}
+T {CT 40u x 40u MIM (about 2.4 pF): hold falls through the inverter's threshold about 8 us after I0 flows, by when the bias has settled from its start-up overshoot (wake bench)} 2440 595 0 0 0.18 0.18 {}
+

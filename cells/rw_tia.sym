@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 220 60 220 {}
-L 4 -60 -20 -60 220 {}
-L 4 60 -20 60 220 {}
+L 4 -60 240 60 240 {}
+L 4 -60 -20 -60 240 {}
+L 4 60 -20 60 240 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -46,5 +46,8 @@ T {pdb} -55 194 0 0 0.2 0.2 {}
 B 5 -82.5 217.5 -77.5 222.5 {name=lbd dir=inout}
 L 4 -100 220 -80 220 {}
 T {lbd} -75 214 0 0 0.2 0.2 {}
-T {@symname} -55 225 0 0 0.25 0.25 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=live dir=in}
+L 4 -80 240 -60 240 {}
+T {live} -55 234 0 0 0.2 0.2 {}
+T {@symname} -55 245 0 0 0.25 0.25 {}
 T {@name} -55 -45 0 0 0.25 0.25 {}

@@ -9,7 +9,7 @@ Vsup vdd 0 {vdd}
 Vpd pd 0 0
 Vref vref_s 0 0.6
 Rref vref_s vref 1k
-xi0 vdd 0 vref pd pdb i3g i5g i0p vbp vbpc vbn vbnc vbp rw_i0gen
+xi0 vdd 0 vref pd pdb i3g i5g i0p vbp vbpc vbn vbnc vbp live rw_i0gen
 Vh0 i0p 0 0.6
 
 * core, wired as in the channel

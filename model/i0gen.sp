@@ -8,7 +8,7 @@ Vsup vdd 0 {vdd}
 Vpd pd 0 0
 Vref vref_s 0 0.6
 Rref vref_s vref 1k
-xi0 vdd 0 vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vbp rw_i0gen
+xi0 vdd 0 vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vbp live rw_i0gen
 
 * outputs held where the core and N hold them
 Vh3 i3 0 @V_D3@

@@ -8,7 +8,7 @@ Vsup vdd 0 {vdd}
 Vpd pd 0 0
 Vref vref_s 0 0.6
 Rref vref_s vref 1k
-xi0 vdd 0 vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vbp rw_i0gen
+xi0 vdd 0 vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vbp live rw_i0gen
 Vh3 i3 0 @V_D3@
 Vh5 i5 0 @V_I5@
 Vh0 i0p 0 @V_N@

@@ -8,7 +8,7 @@ Vsup vdd 0 {vdd}
 Vpd pd 0 0
 Vref vref_s 0 0.6
 Rref vref_s vref 1k
-xi0 vdd 0 vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vbp rw_i0gen
+xi0 vdd 0 vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vbp live rw_i0gen
 Vh3 i3 0 @V_D3@
 Vh5 i5 0 @V_I5@
 Vh0 i0p 0 @V_N@
@@ -17,7 +17,7 @@ Vh0 i0p 0 @V_N@
 Iin 0 ns DC 0 AC 0
 Vmn ns n 0
 Cn n 0 @C_N@
-xtia vdd 0 n vref out vbp vbpc vbn vbnc pd pdb out rw_tia
+xtia vdd 0 n vref out vbp vbpc vbn vbnc pd pdb out live rw_tia
 Cload out 0 2p
 
 .option gmin=1e-15 reltol=1e-5 abstol=1e-15

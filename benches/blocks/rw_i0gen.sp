@@ -14,7 +14,7 @@ rrb vrb0 vrefb 1k
 v3b i3b 0 0.6
 v5b i5b 0 0.6
 vpb i0pb 0 0.6
-xb vddb 0 vrefb pd_in pdbb i3b i5b i0pb vbpb vbpcb vbnb vbncb vob rw_i0gen
+xb vddb 0 vrefb pd_in pdbb i3b i5b i0pb vbpb vbpcb vbnb vbncb vob liveb rw_i0gen
 xp_i0 vob vbpb loop_probe
 
 * xa: supply ramped from 1 us to 11 us
@@ -25,7 +25,7 @@ rra vra0 vrefa 1k
 v3a i3a 0 0.6
 v5a i5a 0 0.6
 vpa i0pa 0 0.6
-xa vdda 0 vrefa pda pdba i3a i5a i0pa vbpa vbpca vbna vbnca vbpa rw_i0gen
+xa vdda 0 vrefa pda pdba i3a i5a i0pa vbpa vbpca vbna vbnca vbpa livea rw_i0gen
 
 .control
 set num_threads=1

@@ -35,13 +35,13 @@ Iin 0 nin dc 0 ac 0
 Vmi nin n 0
 Cn n 0 0.1p
 Cl out 0 2p
-xt vddt 0 n ref out vbp vbpc vbn vbnc pd0 pdb0 lbdt rw_tia
+xt vddt 0 n ref out vbp vbpc vbn vbnc pd0 pdb0 lbdt pdb0 rw_tia
 xp_tia lbdt out loop_probe
 
 * unpowered copy: the only path from ra to rb is Rf || Cf, so its DC current gives Rf at the corner
 Vra ra 0 0.65
 Vrb rb 0 0.55
-xref 0 0 ra 0 rb 0 0 0 0 0 0 lbdref rw_tia
+xref 0 0 ra 0 rb 0 0 0 0 0 0 lbdref 0 rw_tia
 
 .options reltol=1e-4 method=gear
 * Newton alone wandered off from the default start

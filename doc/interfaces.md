@@ -40,19 +40,19 @@ in the offset and both slopes.
 ## Cells and ports (port order is the symbol's, cells/CELL.sym)
 | cell | ports | currents at the ports |
 |---|---|---|
-| rw_i0gen | vdd vss vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vo | i3, i5: cascoded NMOS sinks of I0 (compliance down to 0.6 V); i0p: cascoded PMOS source of I0 into N at 0.6 V; pdb an output |
+| rw_i0gen | vdd vss vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vo live | i3, i5: cascoded NMOS sinks of I0 (compliance down to 0.6 V); i0p: cascoded PMOS source of I0 into N at 0.6 V; pdb an output; live an output, low while the start-up injects and high once I0 flows (and in pd) |
 | rw_gm (param lr) | vdd vss inp inn op on on2 vbp vbpc vbn vbnc da ga db gb | op sinks I0 - i (copy of the inp-side shunt), on and on2 sink I0 + i (copies of the inn-side shunt), i = (inp - inn)/R, R = rhigh of length lr; outputs are cascoded, compliance down to 0.5 V |
 | rw_core | vdd vss i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc pd pdb s3g s3 | i1, i2, i5: nodes that the sinks I1, I2, I5 pull from, the drains of the level-shift diodes under the loop diodes g1, g2, g5 (at least 1.07 V at slow_cold); i3: d3, which I3 pulls from; o4 sources I4 = I1*I2/I3 into N (0.6 V); o6 sources I6 = I1*I5/I3 into the mirror's input; pd, pdb clamp the loop gates and d3 off in power-down; s3: the node of M3, M2 and M5 (2.2 to 3.0 V), from which GM_V's op copy pulls 2 I0 - I2, so that the shunt MN carries 2 I0 at every y |
 | rw_mirror | vss in out vbnc g gd | in takes I6 (0.15 to 3 uA); out sinks the same current from N at 0.6 V; g: the pair's gates, gd: their drive (MP, MS, MCC, MD) |
-| rw_tia | vdd vss n ref out vbp vbpc vbn vbnc pd pdb lbd | n: summing node (inverting input); ref: vref pin (non-inverting input); Rf = 470 k from n to out with Cf; out into 2 pF; pulled to vss in pd |
+| rw_tia | vdd vss n ref out vbp vbpc vbn vbnc pd pdb lbd live | n: summing node (inverting input); ref: vref pin (non-inverting input); Rf = 470 k from n to out with Cf; out into 2 pF; pulled to vss in pd; live (from rw_i0gen) starts a hold of about 10 us that keeps out low while the bias settles after pd release or the supply ramp |
 
 ## Top level (rhowatt.spice)
-    xi0   vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc vbp                 rw_i0gen  (i0p -> N; vo joined to vbp)
+    xi0   vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc vbp live            rw_i0gen  (i0p -> N; vo joined to vbp)
     xgmi  vdd vss isp isn i1 vdd vdd vbp vbpc vbn vbnc gia gia gib gib      rw_gm lr=84.45u (R1 = 125 k)
     xgmv  vdd vss vsp vsn s3 i2 n vbp vbpc vbn vbnc gva gva gvb gvb         rw_gm lr=169.0u (R2 = 250 k; on2 = I2' from N; op = I0 - i2 from s3)
     xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc pd pdb i3 s3           rw_core   (o4 -> N; s3g joined to i3)
     xmir  vss o6 n vbnc mg mg                                               rw_mirror (gd joined to g)
-    xtia  vdd vss n vref out vbp vbpc vbn vbnc pd pdb out                   rw_tia    (lbd joined to out)
+    xtia  vdd vss n vref out vbp vbpc vbn vbnc pd pdb out live              rw_tia    (lbd joined to out)
 The unused GM outputs are tied to vdd so that both sides of each GM load their X nodes alike. GM_V's op
 copy (I0 - i2) is pulled from the core's s3: with it, the current that leaves s3 through M2 and the copy
 is 2 I0 at every y, so the s3 loop no longer has to swing its shunt on a y step.

@@ -110,3 +110,64 @@ rang to 41.9 % FS of wrong sign at fast_hot (overrange bench; 9.9 % FS with 25 f
 net between blocks, a drawn cell's terminals count nothing. The other nets that reach the core or the
 mirror lose 3 to 27 fF each (i1, i2, i3 and i5 34-37 to 25 fF, n 49 to 37, o6 49 to 22, pdb 52 to 43,
 vbp 154 to 139); tests/test_wireload.py holds the rule on both a drawn and an undrawn case.
+
+## 2. The output through the wakes
+
+### 2.1 What failed
+
+After the pd release out rose to 2.93 V for about 0.3 us, and during the 10 us supply ramp to 2.03 V
+(wake bench, typ, with the core of section 1; 3.06 V and 2.0 V at 36a20ab). A stage that reads out sees
+its rail. The wake bench now prints out_max_v, the highest out through both wakes (0-199 us from the
+ramp and 300-600 us from the pd release), and out_max_supply_v and out_max_pd_v for each.
+
+### 2.2 Cause
+
+Two things, one after the other. In pd, MSD held d1, the gate of the TIA's driver MD, at vss. When the
+bias came back, the 10 I0 load MP sourced into out before the first stage could lift d1, so out ran to
+the rail. Then the I0 start-up overshoots: its injectors pull vbp down until the detector sees I0, and
+I0 reaches 7 I0 (typ, 0.1 us after the pd release) and takes about 5 us to settle through the 2 pF on
+vbp. While every bias current is several times its value, the currents at N do not balance, n swings to
+2 V, and the first stage's mirror, at up to 7 times its tail current, pulls d1 down again. The
+excursions happen before and during the overshoot, so releasing a clamp when I0 first flows (the
+start-up detector's own signal) is too early: out then rose to 1.44 V (typ) on the release itself,
+with d1 still held at vss.
+
+### 2.3 Fix
+
+The TIA holds its own output low until the bias has settled, and lets the loop bring it up from below:
+- rw_i0gen's live (the start-up detector's inverter, low while the injectors pull) is a new port; while
+  it is low MR2 charges the hold capacitor CT (40u x 40u MIM) to vdd.
+- MK1 and MK2 (0.45u/150u in series, gates on pdb, about 0.4 uA) empty CT once I0 flows; MR0 empties it
+  in pd, where MSO and MSD hold out and d1 at vss as before.
+- While hold is high, MPU (0.45u/4u, through the inverter MHP/MHN) lifts d1, so MD keeps out near vss,
+  and MAS shorts the first stage's mirror, so that no overshoot of the tail can pull d1 down. M2
+  conducting backwards limits d1 near 1.3 V.
+- MPU lets go at the inverter's threshold (hold near 1.5 V, about 8 us after I0 flows at typ); MAS lets
+  go later, as hold passes its threshold over about 2 us, and d1 falls to its operating point under the
+  loop while out rises.
+
+The first try pulled d1 to vdd with a PMOS in pd: M2, its gate on vref, then conducted from d1 into the
+tail and through the mirror, and the channel drew 299 uA in pd (wake, typ). The second held out and d1
+at vss until the timer ended (1.44 V at typ on the release). The third lifted d1 without shorting the
+mirror: the mirror at the overshoot outpulled MPU and out reached 2.0 and 2.34 V (typ).
+
+### 2.4 Figures
+
+Wake bench (signoff sim signoff/rhowatt.toml wake, drawn core and mirror extracted):
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| out_max_v (V), limit 1.05 | 0.887 | 0.920 | 0.799 |
+| out_max_supply_v / out_max_pd_v (V) | 0.887 / 0.887 | 0.920 / 0.920 | 0.798 / 0.799 |
+| startup_supply, vdd_us (us), limit 100 | 18.8 | 20.8 | 19.3 |
+| startup_pd, pd_us (us), limit 100 | 17.4 | 19.2 | 18.1 |
+| wake_final_value (% FS) | -0.32 | -0.25 | -0.31 |
+| startup_residual (% of I0) | 3.6e-7 | 1.1e-8 | 5.0e-5 |
+| pd_supply_current (uA) | 0.0016 | 0.0006 | 0.0050 |
+| pd_output (mV) | 0.0004 | 0.0001 | 0.0013 |
+
+The highest out is now the release itself: d1 comes down from the hold a little past its operating
+point and out overshoots its final 0.79 V by 95 mV at typ. The start-up times grow by the hold, from
+5.7-6.9 us and 11.9-13.8 us to 17-21 us, well inside their 100 us rows. The channel draws about 7 uA
+more on average over the first 20 us of a wake (MPU and MAS against the first stage), nothing in pd
+and nothing once awake.
