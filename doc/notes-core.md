@@ -71,13 +71,17 @@ core bench's netlist (run folder /work/runs/core/dbg); up / down in I0.
 5. ML replaced by an ideal source that holds s1 (a diagnostic, not a design): 0.492 / 0.268. Holding s1
    alone gains nothing, so what is left is the timing of M2's current against the copy's at s3.
 
-What is left is the charge that the sink takes out of g2 and i2 while M2 turns on: it comes out of those
-nodes' capacitance to ground and to s1, not out of s3, so s3 receives it as an excess until M2 carries
-the sink's current. Holding I6 within 0.03 I0 at I6 = 1.8 I0 asks s3 to track g1 within about 0.7 mV
-(1.7 % of I6, n*VT near 40 mV at fast_hot) through a 0.1 us edge, against a loop that crosses over near
-1.3 MHz. A route not yet tried moves g2's and i2's capacitance onto s3 (a capacitor of about 2 pF from
-g2 to s3), so that every charge the sink draws comes out of s3 at once; it halves the g2 pole and spends
-the y bandwidth and the 10 kHz THD margin, so both would have to be recorded with it.
+6. With 1, an ideal capacitor from g2 to s3, so that the charge the sink draws from g2 comes out of s3
+   at once: 1 pF gave 0.367 / 0.234, 2 pF 0.307 / 0.187, 4 pF 0.252 / 0.130. A drawn one would halve the
+   g2 pole at 2 pF and spend the y bandwidth and the 10 kHz THD margin, for less than half the error.
+
+What is left is the charge that the sink takes out of g2 and i2 while M2 turns on from zero current:
+it comes out of those nodes' capacitance to ground and to s1, not out of s3, so s3 receives it as an
+excess until M2 carries the sink's current, and the s3 loop then overshoots (d3 swings by 130 mV at
+fast_hot). Holding I6 within 0.03 I0 at I6 = 1.8 I0 asks s3 to track g1 within about 0.7 mV (1.7 % of
+I6, n*VT near 40 mV at fast_hot) through a 0.1 us edge, against a loop that crosses over near 1.3 MHz.
+Six recorded attempts leave the figure at 0.25 I0 or more; the row is proposed with the best figure of
+the design as built (0.460 I0 at fast_hot, extracted) as unmet.
 
 ### 1.5 The channel
 
@@ -98,8 +102,23 @@ pending row's own note). The last row meets the 5 % FS row at all three corners,
 with both changes, and the mirror being rebuilt will move it again. Recovery at slow_cold (4.83 us
 against 5 us) is close to its row and has not been compared with 36a20ab at that corner.
 
-The s3 loop in the channel (loops bench, fast_hot): 67.1 deg, against 66.2 deg at 36a20ab;
-pm_min_deg 62.9 (the TIA). Not yet run in the channel: loops at typ and slow_cold, idd, zero.
+Other channel figures with both changes (signoff sim, drawn core and mirror extracted; the wake
+section's TIA hold included from the typ and slow_cold loops runs on):
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| s3 loop margin, pm_s3_deg (deg) | 73.0 | 76.8 | 67.1 (66.2 at 36a20ab) |
+| least loop margin, pm_min_deg (deg) | 69.2 | 68.6 | 62.9 |
+| supply current, idd_ua (uA), limit 80 | 52.1 | not run | not run |
+| nonlinearity, nl_pct (% FS) | not run | not run | 0.112 |
+| gain error, gain_err_pct (%) | not run | not run | 0.77 |
+| nominal feedthrough, ft_pct (% FS) | -0.35 | -0.19 | not run |
+
+The supply current rises by about 0.6 I0 at the grid points with y = +80 %, where the op copy drew only
+0.36 I0 from vdd and now the sixth PS unit draws I0. The nominal feedthrough was read from the zero
+deck without its mismatch sections (the 30-sample run was not made: signoff runs its samples eight at
+a time); the shunt's current enters no ratio of the loops, so the mismatch figures are not expected to
+move.
 
 ### 1.6 The wire estimate counted a drawn cell's terminals twice
 
