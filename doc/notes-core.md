@@ -100,7 +100,7 @@ At fast_hot the y step is no longer the worst event once the copy feeds s3; what
 x step, which rings through the mirror and moves by several % FS with small changes elsewhere (the
 pending row's own note). The last row meets the 5 % FS row at all three corners, but it holds only
 with both changes, and the mirror being rebuilt will move it again. Recovery at slow_cold (4.83 us
-against 5 us) is close to its row and has not been compared with 36a20ab at that corner.
+against 5 us) is close to its row; it read 4.97 us at 36a20ab.
 
 Other channel figures with both changes (signoff sim, drawn core and mirror extracted; the wake
 section's TIA hold included from the typ and slow_cold loops runs on):
