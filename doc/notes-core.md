@@ -114,6 +114,12 @@ section's TIA hold included from the typ and slow_cold loops runs on):
 | gain error, gain_err_pct (%) | not run | not run | 0.77 |
 | nominal feedthrough, ft_pct (% FS) | -0.35 | -0.19 | not run |
 
+The bandwidth from y at slow_cold rose from 415 kHz to 1204 kHz (ac bench, slow_cold; 36a20ab
+against this design, bw_v_khz, x at +-80 % FS), with no peaking from y (largest gain above its
+low-frequency value 0.07 dB, against 0.32 dB at 36a20ab, read from the same decks). The y path's
+slowest lag was the s3 loop, which had to swing the shunt with every change of y; the x path is as
+before (778 kHz against 807 kHz, with its 4.8 dB of peaking from the mirror).
+
 The supply current rises by about 0.6 I0 at the grid points with y = +80 %, where the op copy drew only
 0.36 I0 from vdd and now the sixth PS unit draws I0. The nominal feedthrough was read from the zero
 deck without its mismatch sections (the 30-sample run was not made: signoff runs its samples eight at
