@@ -191,6 +191,11 @@ Wake bench (signoff sim signoff/rhowatt.toml wake, drawn core and mirror extract
 | pd_supply_current (uA) | 0.0016 | 0.0006 | 0.0050 |
 | pd_output (mV) | 0.0004 | 0.0001 | 0.0013 |
 
+Two crossings of the ranges were run the same way (signoff sim ... wake --corner fast_hot --at vdd=3.0,
+and --corner slow_cold --at temp=85): out_max_v 0.792 V and 0.814 V, start-up 21.7 / 20.2 us and
+28.0 / 27.5 us (supply ramp / pd release), every wake row met. The others (ff at 0 C and 3.6 V, the
+passives against the transistors) were not run.
+
 The highest out is now the release itself: d1 comes down from the hold a little past its operating
 point and out overshoots its final 0.79 V by 95 mV at typ. The start-up times grow by the hold, from
 5.7-6.9 us and 11.9-13.8 us to 17-21 us, well inside their 100 us rows. The channel draws about 7 uA
