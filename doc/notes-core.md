@@ -95,6 +95,7 @@ third is the estimate's change alone on the core of 36a20ab.
 | op copy into s3, wire rule of 36a20ab | not run | not run | 9.9 % FS (x step +FS to -FS at y = +50 % FS) |
 | wire rule of section 1.6, core of 36a20ab | 9.9 % FS | not run | 11.0 % FS |
 | op copy into s3 and the wire rule of 1.6 | 0 (recovery 4.04 us) | 0 (recovery 4.83 us) | 0 (recovery 3.22 us) |
+| the same with the TIA's start-up hold (section 2) | 0 (recovery 4.03 us) | 0 (recovery 4.83 us) | 0 (recovery 3.21 us) |
 
 At fast_hot the y step is no longer the worst event once the copy feeds s3; what is left there is the
 x step, which rings through the mirror and moves by several % FS with small changes elsewhere (the
@@ -119,6 +120,13 @@ against this design, bw_v_khz, x at +-80 % FS), with no peaking from y (largest 
 low-frequency value 0.07 dB, against 0.32 dB at 36a20ab, read from the same decks). The y path's
 slowest lag was the s3 loop, which had to swing the shunt with every change of y; the x path is as
 before (778 kHz against 807 kHz, with its 4.8 dB of peaking from the mirror).
+
+The transistor channel's THD at 10 kHz follows (benches/thd_transient.py on the run folder of signoff
+sim signoff/rhowatt.toml thd --corner typ, one settling and one recorded period): with a sine on y and
+x at -FS it reads 0.699 %, against 1.238 % at b087a8b (datasheet, section 10.4); y at +FS 0.110 %
+(0.061), x at +FS and -FS 0.206 % and 0.551 % (0.205 and 0.555). The model's thd_voltage in the same
+run reads 0.677 % (thd bench, typ), every thd row met. The y signal no longer passes through the s3
+loop's lag, which moved with I2 over the sine.
 
 The supply current rises by about 0.6 I0 at the grid points with y = +80 %, where the op copy drew only
 0.36 I0 from vdd and now the sixth PS unit draws I0. The nominal feedthrough was read from the zero
