@@ -121,12 +121,18 @@ low-frequency value 0.07 dB, against 0.32 dB at 36a20ab, read from the same deck
 slowest lag was the s3 loop, which had to swing the shunt with every change of y; the x path is as
 before (778 kHz against 807 kHz, with its 4.8 dB of peaking from the mirror).
 
-The transistor channel's THD at 10 kHz follows (benches/thd_transient.py on the run folder of signoff
-sim signoff/rhowatt.toml thd --corner typ, one settling and one recorded period): with a sine on y and
-x at -FS it reads 0.699 %, against 1.238 % at b087a8b (datasheet, section 10.4); y at +FS 0.110 %
-(0.061), x at +FS and -FS 0.206 % and 0.551 % (0.205 and 0.555). The model's thd_voltage in the same
-run reads 0.677 % (thd bench, typ), every thd row met. The y signal no longer passes through the s3
-loop's lag, which moved with I2 over the sine.
+The transistor channel's THD at 10 kHz follows. The table gives benches/thd_transient.py on the run
+folder of signoff sim signoff/rhowatt.toml thd --corner C (one settling and one recorded period), with
+b087a8b's figures (datasheet, section 10.4) in brackets, and the model's thd_voltage of the same thd run.
+
+| THD at 10 kHz (%) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| transistors, sine on y, x at +FS / -FS | 0.110 / 0.699 (0.061 / 1.238) | 0.122 / 0.813 (0.061 / 1.487) | 0.109 / 0.589 (0.075 / 1.019) |
+| transistors, sine on x, y at +FS / -FS | 0.206 / 0.551 (0.205 / 0.555) | 0.217 / 0.639 (0.215 / 0.644) | 0.168 / 0.476 (0.167 / 0.478) |
+| model, thd_voltage (locked row, limit 1) | 0.677 | 0.802 | 0.557 |
+
+The y signal no longer passes through the s3 loop's lag, which moved with I2 over the sine. Every thd
+row was met in these runs.
 
 The supply current rises by about 0.6 I0 at the grid points with y = +80 %, where the op copy drew only
 0.36 I0 from vdd and now the sixth PS unit draws I0. The nominal feedthrough was read from the zero
