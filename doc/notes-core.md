@@ -27,11 +27,12 @@ fast_hot (overrange_sign 10.7 % FS, signoff sim overrange --corner fast_hot at 3
 
 The current that leaves s3 through M2 is I2, so the shunt MN carried 3 I0 - I2 and had to swing by 2 I0
 on the step. Its gate is d3, which moves only as fast as the s3 loop (about 1.3 MHz), so s3 rose or fell
-by tens of mV before the loop answered; g5 follows s3 through M5, and I6 moved with it. Two smaller
-terms remain after any fix at s3 alone. The level shift ML carries I1 + I4 + I6, which doubles when I2
-goes from 0 to 2 I0, so s1 moves by about 58 mV at fast_hot and s3 must follow it through the loop.
-And M2's current lags the sink while g2 slews (about 0.3 us from I2 = 0, where M2 is off), so a
-feed-forward current that arrives with the sink is early by that much.
+by tens of mV before the loop answered; g5 follows s3 through M5, and I6 moved with it. Two terms
+remain after a fix at s3 alone. The level shift ML carries I1 + I4 + I6, which doubles when I2 goes
+from 0 to 2 I0, so s1 moves by about 58 mV at fast_hot and s3 must follow it through the loop. And
+M2's current lags the sink while g2 slews (about 0.3 us from I2 = 0, where M2 is off), so a
+feed-forward current that arrives with the sink is early by that much. Attempts 4 and 5 below show that
+the second term is the larger.
 
 ### 1.3 Fix
 
@@ -42,8 +43,7 @@ carried at y = 0 before. The channel's supply current is unchanged at y = 0: the
 s3 through PS instead of straight from vdd. The layout gains the sixth PS unit and the s3 pin
 (layout/rw_core.py).
 
-After the change (core bench, extracted, signoff run signoff/rw_core.toml, run folder
-/work/runs/core/so):
+After the change (core bench, extracted, signoff run signoff/rw_core.toml at 07814bf):
 
 | corner | I1 = 0.2 I0, up / down | I1 = 1.8 I0, up / down | i6_step_dev_i0 | s3 move (mV) | nl_pct | pm_s3_deg |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ figures are in section 1.5.
 ### 1.4 Attempts toward 0.03 I0
 
 Each was run on the schematic core at fast_hot with I1 = 1.8 I0 (the worse case), from a copy of the
-core bench's netlist (run folder /work/runs/core/dbg); up / down in I0.
+core bench's netlist edited by hand for each case (not kept in the project); up / down in I0.
 
 1. GM_V's op copy into s3, six PS units (the fix above): 0.475 / 0.303 (schematic).
 2. With 1, a capacitor between s1 and s3, so that s3 follows s1's move at once: 2 pF gave 0.522 / 0.256,
@@ -70,7 +70,6 @@ core bench's netlist (run folder /work/runs/core/dbg); up / down in I0.
    M2c turns off fast while M2 turns on slowly, and both s1 and s3 see the dip of their sum.
 5. ML replaced by an ideal source that holds s1 (a diagnostic, not a design): 0.492 / 0.268. Holding s1
    alone gains nothing, so what is left is the timing of M2's current against the copy's at s3.
-
 6. With 1, an ideal capacitor from g2 to s3, so that the charge the sink draws from g2 comes out of s3
    at once: 1 pF gave 0.367 / 0.234, 2 pF 0.307 / 0.187, 4 pF 0.252 / 0.130. A drawn one would halve the
    g2 pole at 2 pF and spend the y bandwidth and the 10 kHz THD margin, for less than half the error.
