@@ -93,8 +93,8 @@ third is the estimate's change alone on the core of 36a20ab.
 | 36a20ab | 17.7 % FS | 0 | 10.7 % FS (y step +2FS to -2FS at x = -FS) |
 | op copy into s3, wire rule of 36a20ab | not run | not run | 9.9 % FS (x step +FS to -FS at y = +50 % FS) |
 | wire rule of section 1.6, core of 36a20ab | 9.9 % FS | not run | 11.0 % FS |
-| op copy into s3 and the wire rule of 1.6 | 0 (recovery 4.04 us) | 0 (recovery 4.83 us) | 0 (recovery 3.22 us) |
-| the same with the TIA's start-up hold (section 2) | 0 (recovery 4.03 us) | 0 (recovery 4.83 us) | 0 (recovery 3.21 us) |
+| op copy into s3 and the wire rule of 1.6 (07814bf) | 0 (recovery 4.04 us) | 0 (recovery 4.83 us) | 0 (recovery 3.22 us) |
+| the same with the TIA's start-up hold (section 2, 62a5c95) | 0 (recovery 4.03 us) | 0 (recovery 4.83 us) | 0 (recovery 3.21 us) |
 
 At fast_hot the y step is no longer the worst event once the copy feeds s3; what is left there is the
 x step, which rings through the mirror and moves by several % FS with small changes elsewhere (the
@@ -102,8 +102,8 @@ pending row's own note). The last row meets the 5 % FS row at all three corners,
 with both changes, and the mirror being rebuilt will move it again. Recovery at slow_cold (4.83 us
 against 5 us) is close to its row; it read 4.97 us at 36a20ab.
 
-Other channel figures with both changes (signoff sim, drawn core and mirror extracted; the wake
-section's TIA hold included from the typ and slow_cold loops runs on):
+Other channel figures with both changes (signoff sim, drawn core and mirror extracted; fast_hot loops
+at 07814bf, every other figure at 62a5c95 with the TIA's start-up hold, which is off once awake):
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -122,7 +122,8 @@ before (778 kHz against 807 kHz, with its 4.8 dB of peaking from the mirror).
 
 The transistor channel's THD at 10 kHz follows. The table gives benches/thd_transient.py on the run
 folder of signoff sim signoff/rhowatt.toml thd --corner C (one settling and one recorded period), with
-b087a8b's figures (datasheet, section 10.4) in brackets, and the model's thd_voltage of the same thd run.
+b087a8b's figures (datasheet, section 10.4) in brackets, and the model's thd_voltage of the same thd
+run, all at 62a5c95.
 
 | THD at 10 kHz (%) | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -191,7 +192,7 @@ mirror: the mirror at the overshoot outpulled MPU and out reached 2.0 and 2.34 V
 
 ### 2.4 Figures
 
-Wake bench (signoff sim signoff/rhowatt.toml wake, drawn core and mirror extracted):
+Wake bench (signoff sim signoff/rhowatt.toml wake at 62a5c95, drawn core and mirror extracted):
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
