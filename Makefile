@@ -1,6 +1,7 @@
 # rhowatt: builds the cell netlists from the xschem schematics, runs the benches and the checks.
-#   make              netlists every leaf cell into build/spice (xschem; works with an empty HOME) and
-#                     writes benches/wires.sp, the estimated wire loads (scripts/wireload.py)
+#   make              netlists every leaf cell into build/spice (xschem; works with an empty HOME), writes
+#                     the mirror's sizes for its bench (scripts/mirror_sizes.py) and benches/wires.sp,
+#                     the estimated wire loads (scripts/wireload.py)
 #   make model        compiles the Verilog-A model (OpenVAF) into build/model/rhowatt.osdi
 #   make grid         runs the channel at the typical corner and prints its grid figures
 #   make blocks       runs every block bench (benches/blocks) at the three corners, outside signoff
@@ -23,7 +24,11 @@ PYTHON ?= python3
 
 .PHONY: all model netlists layout rules layout-png grid blocks test plots records thd-transient signoff check clean
 all: netlists benches/wires.sp model
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/spice/rw_mirror_sizes.inc
+
+# The mirror's sizes as parameters for its headroom replicas (benches/blocks/rw_mirror_low.sp)
+build/spice/rw_mirror_sizes.inc: build/spice/rw_mirror.spice scripts/mirror_sizes.py
+	$(PYTHON) scripts/mirror_sizes.py build/spice/rw_mirror.spice $@
 
 # Estimated wire loads; a drawn cell keeps only its wells' diodes there.
 DRAWN := rw_core rw_mirror

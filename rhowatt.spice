@@ -13,7 +13,7 @@ xgmv  vdd vss vsp vsn vdd i2 n vbp vbpc vbn vbnc gva gva gvb gvb       rw_gm lr=
 
 * ---- translinear core and subtraction mirror
 xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc pd pdb i3             rw_core
-xmir  vss o6 n vbnc mg mg                                              rw_mirror
+xmir  vdd vss o6 n vbp vbpc vbn vbnc mg mg                              rw_mirror
 
 * ---- transimpedance output stage
 xtia  vdd vss n vref out vbp vbpc vbn vbnc pd pdb out                  rw_tia

@@ -17,7 +17,7 @@ xi0 vdd vss vref pd pdb i3 i5 n vbp vbpc vbn vbnc i0_vo rw_i0gen
 xgmi vdd vss isp isn i1 vdd vdd vbp vbpc vbn vbnc gia_d gia gib_d gib rw_gm lr=84.45u
 xgmv vdd vss vsp vsn vdd i2 n vbp vbpc vbn vbnc gva_d gva gvb_d gvb rw_gm lr=169.0u
 xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc pd pdb s3g rw_core
-xmir vss o6 n vbnc mg mg_d rw_mirror
+xmir vdd vss o6 n vbp vbpc vbn vbnc mg mg_d rw_mirror
 xtia vdd vss n vref out vbp vbpc vbn vbnc pd pdb tia_lbd rw_tia
 
 * probes

@@ -4,90 +4,138 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -200 0 0 {name=p1 lab=vss}
-C {iopin.sym} -300 -160 0 0 {name=p2 lab=in}
-C {iopin.sym} -300 -120 0 0 {name=p3 lab=out}
-C {iopin.sym} -300 -80 0 0 {name=p4 lab=vbnc}
-C {iopin.sym} -300 -40 0 0 {name=p5 lab=g}
-C {iopin.sym} -300 0 0 0 {name=p6 lab=gd}
+C {iopin.sym} -300 -360 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -320 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -280 0 0 {name=p3 lab=in}
+C {iopin.sym} -300 -240 0 0 {name=p4 lab=out}
+C {iopin.sym} -300 -200 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -300 -160 0 0 {name=p6 lab=vbpc}
+C {iopin.sym} -300 -120 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -300 -80 0 0 {name=p8 lab=vbnc}
+C {iopin.sym} -300 -40 0 0 {name=p9 lab=g}
+C {iopin.sym} -300 0 0 0 {name=p10 lab=gd}
 T {============================================================
-rw_mirror.sch: regulated NMOS subtraction mirror
-============================================================} -300 -400 0 0 0.3 0.3 {}
-T {g (MA and MB gates) and gd (their drive) are a port pair that the top level joins, so the loop can be opened.} -300 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 60 0 0 {name=MA l=10.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 30 0 0 {name=l5 lab=xa}
-C {lab_pin.sym} 80 60 0 0 {name=l6 lab=g}
-C {lab_pin.sym} 120 90 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 120 60 0 0 {name=l8 lab=vss}
-T {MA 64u/10.5u: 672 um2, the matching area; W/L 6.1 keeps VDSAT at 0.15 V} 160 50 0 0 0.2 0.2 {}
-T {at 1.8 I0 fast_hot, so MB and MCB fit under out = 0.58 V} 160 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=MB l=10.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 30 0 0 {name=l9 lab=xb}
-C {lab_pin.sym} 680 60 0 0 {name=l10 lab=g}
-C {lab_pin.sym} 720 90 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 720 60 0 0 {name=l12 lab=vss}
-T {MB = MA} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=MCA l=1u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -130 0 0 {name=l13 lab=in}
-C {lab_pin.sym} 80 -100 0 0 {name=l14 lab=in}
-C {lab_pin.sym} 120 -70 0 0 {name=l15 lab=xa}
-C {lab_pin.sym} 120 -100 0 0 {name=l16 lab=vss}
-T {MCA 25u/1u: input cascode with its gate on in, VDS = VGS; W/L 25 holds it in weak} 160 -110 0 0 0.2 0.2 {}
-T {inversion to 1.8 I0, so xa moves about 60 mV over the range} 160 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -100 0 0 {name=MCB l=1u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -130 0 0 {name=l17 lab=out}
-C {lab_pin.sym} 680 -100 0 0 {name=l18 lab=in}
-C {lab_pin.sym} 720 -70 0 0 {name=l19 lab=xb}
-C {lab_pin.sym} 720 -100 0 0 {name=l20 lab=vss}
-T {MCB = MCA: xb follows xa, so VDS(MB) = VDS(MA)} 760 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=MP l=1u w=26u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -70 0 0 {name=l21 lab=gd}
-C {lab_pin.sym} 1280 -100 0 0 {name=l22 lab=r}
-C {lab_pin.sym} 1320 -130 0 0 {name=l23 lab=in}
-C {lab_pin.sym} 1320 -100 0 0 {name=l24 lab=in}
-T {MP 26u/1u (well on in): in sits one VSG above r; a PMOS VT against the cascode's NMOS VT} 1360 -110 0 0 0.2 0.2 {}
-T {puts xa at 0.26 to 0.35 V at every corner and in at most 1.05 V} 1360 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 60 0 0 {name=MS l=10.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 0 {name=l25 lab=gd}
-C {lab_pin.sym} 1280 60 0 0 {name=l26 lab=gd}
-C {lab_pin.sym} 1320 90 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1320 60 0 0 {name=l28 lab=vss}
-T {MS 10u/10.5u: g's diode; it carries MP's current (13 % of I6), whose gm charges g} 1360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 60 0 0 {name=MB2 l=10.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 30 0 0 {name=l29 lab=out}
-C {lab_pin.sym} 1880 60 0 0 {name=l30 lab=gd}
-C {lab_pin.sym} 1920 90 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 1920 60 0 0 {name=l32 lab=vss}
-T {MB2 = MS: returns MS's current to out, whose level is near g's, so the two VDS differ little} 1960 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 260 0 0 {name=MNF l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 230 0 0 {name=l33 lab=in}
-C {lab_pin.sym} 1280 260 0 0 {name=l34 lab=vbnc}
-C {lab_pin.sym} 1320 290 0 0 {name=l35 lab=r}
-C {lab_pin.sym} 1320 260 0 0 {name=l36 lab=vss}
-T {MNF 0.5u/4u: follower on vbnc; r = vbnc - VGS is MP's gate, free of the NMOS VT} 1360 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 260 0 0 {name=MSR l=10.5u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 230 0 0 {name=l37 lab=r}
-C {lab_pin.sym} 1880 260 0 0 {name=l38 lab=gd}
-C {lab_pin.sym} 1920 290 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1920 260 0 0 {name=l40 lab=vss}
-T {MSR 1.6u/10.5u: r's sink, a copy of g (2 % of I6)} 1960 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 260 0 0 {name=MB3 l=10.5u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 230 0 0 {name=l41 lab=out}
-C {lab_pin.sym} 2480 260 0 0 {name=l42 lab=gd}
-C {lab_pin.sym} 2520 290 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 2520 260 0 0 {name=l44 lab=vss}
-T {MB3 = MSR: returns MSR's current to out} 2560 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -100 0 0 {name=MCC l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -70 0 0 {name=l45 lab=gd}
-C {lab_pin.sym} 1880 -100 0 0 {name=l46 lab=in}
-C {lab_pin.sym} 1920 -130 0 0 {name=l47 lab=gd}
-C {lab_pin.sym} 1920 -100 0 0 {name=l48 lab=gd}
-T {MCC 10u/10u, accumulation (0.2 pF) from in to g: carries fast input edges into g,} 1960 -110 0 0 0.2 0.2 {}
-T {since MP's small current alone would let in swing and couple through MCB} 1960 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -100 0 0 {name=MD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 -130 0 0 {name=l49 lab=in}
-C {lab_pin.sym} 2480 -100 0 0 {name=l50 lab=in}
-C {lab_pin.sym} 2520 -70 0 0 {name=l51 lab=gd}
-C {lab_pin.sym} 2520 -100 0 0 {name=l52 lab=vss}
-T {MD 2u/1u: clamp diode from in to g, off in normal use (in - g stays under its body-raised VT).} 2560 -110 0 0 0.2 0.2 {}
-T {When I6 returns from near zero it charges g at once, so in cannot run away above g and ring.} 2560 -90 0 0 0.2 0.2 {}
+rw_mirror.sch: NMOS subtraction mirror with a driven gate
+============================================================} -300 -560 0 0 0.3 0.3 {}
+T {g (MA and MB gates) and gd (their drive) are a port pair that the top level joins, so the loop can be opened.} -300 -480 0 0 0.2 0.2 {}
+T {vbp, vbpc, vbn: the cell's own bias; they go to their rails in power-down, and every current here stops.} -300 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MA l=10.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 0 {name=l1 lab=xa}
+C {lab_pin.sym} 80 100 0 0 {name=l2 lab=g}
+C {lab_pin.sym} 120 130 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vss}
+T {MA 64u/10.5u: 672 um2, the matching area; W/L 6.1 keeps VDSAT at 0.15 V} 160 90 0 0 0.2 0.2 {}
+T {at 1.8 I0 fast_hot, so MB and MCB fit under out = 0.58 V} 160 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=MB l=10.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 70 0 0 {name=l5 lab=xb}
+C {lab_pin.sym} 1480 100 0 0 {name=l6 lab=g}
+C {lab_pin.sym} 1520 130 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 1520 100 0 0 {name=l8 lab=vss}
+T {MB = MA} 1560 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 100 0 0 {name=MCA l=1u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 70 0 0 {name=l9 lab=in}
+C {lab_pin.sym} 2880 100 0 0 {name=l10 lab=in}
+C {lab_pin.sym} 2920 130 0 0 {name=l11 lab=xa}
+C {lab_pin.sym} 2920 100 0 0 {name=l12 lab=vss}
+T {MCA 25u/1u: input cascode, gate on in; W/L 25 holds it in weak inversion,} 2960 90 0 0 0.2 0.2 {}
+T {so xa stays at 0.32 to 0.33 V over the range} 2960 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 320 0 0 {name=MCB l=1u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 290 0 0 {name=l13 lab=out}
+C {lab_pin.sym} 80 320 0 0 {name=l14 lab=in}
+C {lab_pin.sym} 120 350 0 0 {name=l15 lab=xb}
+C {lab_pin.sym} 120 320 0 0 {name=l16 lab=vss}
+T {MCB = MCA: xb follows xa, so VDS(MB) = VDS(MA)} 160 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 320 0 0 {name=MP l=1u w=26u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 290 0 0 {name=l17 lab=in}
+C {lab_pin.sym} 1480 320 0 0 {name=l18 lab=r}
+C {lab_pin.sym} 1520 350 0 0 {name=l19 lab=gd}
+C {lab_pin.sym} 1520 320 0 0 {name=l20 lab=in}
+T {MP 26u/1u (well on in): in sits one VSG above r, a PMOS VT against} 1560 310 0 0 0.2 0.2 {}
+T {the cascodes' NMOS VT; its drain current drives gd} 1560 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 320 0 0 {name=MS l=21u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 290 0 0 {name=l21 lab=gd}
+C {lab_pin.sym} 2880 320 0 0 {name=l22 lab=gd}
+C {lab_pin.sym} 2920 350 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 2920 320 0 0 {name=l24 lab=vss}
+T {MS 20u/21u: gd's diode; it carries 13 % of the mirror current; L twice the pair's} 2960 310 0 0 0.2 0.2 {}
+T {halves the error of its VDS (g) against MB2's (out)} 2960 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 540 0 0 {name=MB2 l=21u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 510 0 0 {name=l25 lab=out}
+C {lab_pin.sym} 80 540 0 0 {name=l26 lab=gd}
+C {lab_pin.sym} 120 570 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 120 540 0 0 {name=l28 lab=vss}
+T {MB2 = MS: returns MS's current to out} 160 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 540 0 0 {name=MNF l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 510 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1480 540 0 0 {name=l30 lab=vbnc}
+C {lab_pin.sym} 1520 570 0 0 {name=l31 lab=r}
+C {lab_pin.sym} 1520 540 0 0 {name=l32 lab=vss}
+T {MNF 5u/4u: follower on vbnc at 0.1 I0; r = vbnc - VGS, free of the NMOS VT} 1560 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 540 0 0 {name=MSR l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 510 0 0 {name=l33 lab=r}
+C {lab_pin.sym} 2880 540 0 0 {name=l34 lab=vbn}
+C {lab_pin.sym} 2920 570 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 2920 540 0 0 {name=l36 lab=vss}
+T {MSR 0.5u/20u: r's sink, 0.1 I0 from vbn} 2960 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 760 0 0 {name=MKA l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 730 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 80 760 0 0 {name=l38 lab=vbp}
+C {lab_pin.sym} 120 790 0 0 {name=l39 lab=ka}
+C {lab_pin.sym} 120 760 0 0 {name=l40 lab=vdd}
+T {MKA 2u/8u: keep-alive, I0/2 from vbp into in, so MP, MS and the pair} 160 750 0 0 0.2 0.2 {}
+T {stay biased when I6 is small or zero} 160 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 760 0 0 {name=MKAC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 730 0 0 {name=l41 lab=ka}
+C {lab_pin.sym} 1480 760 0 0 {name=l42 lab=vbpc}
+C {lab_pin.sym} 1520 790 0 0 {name=l43 lab=in}
+C {lab_pin.sym} 1520 760 0 0 {name=l44 lab=ka}
+T {MKAC 2u/1u: its cascode on vbpc} 1560 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 760 0 0 {name=MKB l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 730 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 2880 760 0 0 {name=l46 lab=vbp}
+C {lab_pin.sym} 2920 790 0 0 {name=l47 lab=kb}
+C {lab_pin.sym} 2920 760 0 0 {name=l48 lab=vdd}
+T {MKB = MKA: the same I0/2 into out, so the sink at out carries I6 alone} 2960 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 980 0 0 {name=MKBC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 950 0 0 {name=l49 lab=kb}
+C {lab_pin.sym} 80 980 0 0 {name=l50 lab=vbpc}
+C {lab_pin.sym} 120 1010 0 0 {name=l51 lab=out}
+C {lab_pin.sym} 120 980 0 0 {name=l52 lab=kb}
+T {MKBC = MKAC: MKA and MKB see the same VDS} 160 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 980 0 0 {name=MIV l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 950 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 1480 980 0 0 {name=l54 lab=vbp}
+C {lab_pin.sym} 1520 1010 0 0 {name=l55 lab=vs}
+C {lab_pin.sym} 1520 980 0 0 {name=l56 lab=vdd}
+T {MIV 0.5u/8u: I0/8 for the collapse detector} 1560 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 980 0 0 {name=MRP l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 950 0 0 {name=l57 lab=vs}
+C {lab_pin.sym} 2880 980 0 0 {name=l58 lab=r}
+C {lab_pin.sym} 2920 1010 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 2920 980 0 0 {name=l60 lab=vs}
+T {MRP 40u/1u (well on vs): vs = r + VSG, in's level less about 40 mV} 2960 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MZ l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1170 0 0 {name=l61 lab=vs}
+C {lab_pin.sym} 80 1200 0 0 {name=l62 lab=xa}
+C {lab_pin.sym} 120 1230 0 0 {name=l63 lab=k}
+C {lab_pin.sym} 120 1200 0 0 {name=l64 lab=vs}
+T {MZ 1u/2u (well on vs): conducts when xa falls under its level,} 160 1190 0 0 0.2 0.2 {}
+T {which happens when the pair sinks more than in brings} 160 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1200 0 0 {name=MIK l=32u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l65 lab=k}
+C {lab_pin.sym} 1480 1200 0 0 {name=l66 lab=vbn}
+C {lab_pin.sym} 1520 1230 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1520 1200 0 0 {name=l68 lab=vss}
+T {MIK 0.5u/32u: I0/16 holds k low against MZ's leakage} 1560 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1200 0 0 {name=MKC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1170 0 0 {name=l69 lab=k}
+C {lab_pin.sym} 2880 1200 0 0 {name=l70 lab=k}
+C {lab_pin.sym} 2920 1230 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 2920 1200 0 0 {name=l72 lab=vss}
+T {MKC 0.5u/1u: k's diode, takes what MZ brings over MIK's share} 2960 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1420 0 0 {name=MKD l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1390 0 0 {name=l73 lab=gd}
+C {lab_pin.sym} 80 1420 0 0 {name=l74 lab=k}
+C {lab_pin.sym} 120 1450 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 120 1420 0 0 {name=l76 lab=vss}
+T {MKD 8u/1u: 16 times MKC; pulls gd down, at most about 1 uA at typ} 160 1410 0 0 0.2 0.2 {}

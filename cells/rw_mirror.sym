@@ -7,24 +7,36 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 120 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=vss dir=inout}
+B 4 -60 -20 60 200 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
-T {vss} -55 -6 0 0 0.2 0.2 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=in dir=in}
+T {vdd} -55 -6 0 0 0.2 0.2 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=vss dir=inout}
 L 4 -80 20 -60 20 {}
-T {in} -55 14 0 0 0.2 0.2 {}
-B 5 -62.5 37.5 -57.5 42.5 {name=out dir=out}
+T {vss} -55 14 0 0 0.2 0.2 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=in dir=in}
 L 4 -80 40 -60 40 {}
-T {out} -55 34 0 0 0.2 0.2 {}
-B 5 -62.5 57.5 -57.5 62.5 {name=vbnc dir=in}
+T {in} -55 34 0 0 0.2 0.2 {}
+B 5 -62.5 57.5 -57.5 62.5 {name=out dir=out}
 L 4 -80 60 -60 60 {}
-T {vbnc} -55 54 0 0 0.2 0.2 {}
-B 5 -62.5 77.5 -57.5 82.5 {name=g dir=inout}
+T {out} -55 54 0 0 0.2 0.2 {}
+B 5 -62.5 77.5 -57.5 82.5 {name=vbp dir=in}
 L 4 -80 80 -60 80 {}
-T {g} -55 74 0 0 0.2 0.2 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=gd dir=inout}
+T {vbp} -55 74 0 0 0.2 0.2 {}
+B 5 -62.5 97.5 -57.5 102.5 {name=vbpc dir=in}
 L 4 -80 100 -60 100 {}
-T {gd} -55 94 0 0 0.2 0.2 {}
-T {@symname} -50 125 0 0 0.25 0.25 {}
+T {vbpc} -55 94 0 0 0.2 0.2 {}
+B 5 -62.5 117.5 -57.5 122.5 {name=vbn dir=in}
+L 4 -80 120 -60 120 {}
+T {vbn} -55 114 0 0 0.2 0.2 {}
+B 5 -62.5 137.5 -57.5 142.5 {name=vbnc dir=in}
+L 4 -80 140 -60 140 {}
+T {vbnc} -55 134 0 0 0.2 0.2 {}
+B 5 -62.5 157.5 -57.5 162.5 {name=g dir=inout}
+L 4 -80 160 -60 160 {}
+T {g} -55 154 0 0 0.2 0.2 {}
+B 5 -62.5 177.5 -57.5 182.5 {name=gd dir=inout}
+L 4 -80 180 -60 180 {}
+T {gd} -55 174 0 0 0.2 0.2 {}
+T {@symname} -50 205 0 0 0.25 0.25 {}
 T {@name} -50 -40 0 0 0.25 0.25 {}

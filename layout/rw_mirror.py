@@ -1,28 +1,37 @@
 # ==================================================================================================
-# rw_mirror.py: NMOS mirror with PMOS level shift, layout
+# rw_mirror.py: subtraction mirror with a driven gate, layout
 # ==================================================================================================
 import pya
 
 # --------------------------------------------------------------------------------------------------
-# Sizes (um)
+# Sizes (um), as the schematic's
 # --------------------------------------------------------------------------------------------------
-PAIR_W       = 64.0   # MA, MB total width (schematic): 672 um^2 each for matching
-PAIR_L       = 10.5   # MA, MB, MS, MB2, MSR, MB3 length (schematic)
+PAIR_W       = 64.0   # MA, MB total width: 672 um^2 each for matching
+PAIR_L       = 10.5
 PAIR_UNITS   = 2      # units a device, even: A B B A repeated keeps one common centroid
-COPY_W       = 10.0   # MS, MB2 width (schematic)
-SINK_W       = 1.6    # MSR, MB3 width (schematic)
-CASCODE_W    = 25.0   # MCA, MCB total width (schematic)
-CASCODE_L    = 1.0
-CASCODE_NG   = 5      # fingers, as the schematic's ng
-SHIFT_W      = 26.0   # MP total width (schematic)
-SHIFT_L      = 1.0
-SHIFT_NG     = 4
-FOLLOW_W     = 0.5    # MNF (schematic)
-FOLLOW_L     = 4.0
-COUPLE_W     = 10.0   # MCC (schematic)
-COUPLE_L     = 10.0
-CLAMP_W      = 2.0    # MD (schematic)
-CLAMP_L      = 1.0
+COPY_W       = 20.0   # MS, MB2 total width
+COPY_UNITS   = 2      # units a device: MS MB2 MB2 MS, 10 um tall, so the row stays within LU.b of the ring
+COPY_L       = 21.0
+
+# middle row, left to right: name, kind, w, l, fingers, well net (None for NMOS), even strips' net,
+# odd strips' net, gate net; even strips on vss run down to the tie line
+MIDDLE = [
+    ("MNF",  "nmosHV", 5.0,  4.0,  1, None, "r",   "vdd", "vbnc"),
+    ("MSR",  "nmosHV", 0.5,  20.0, 1, None, "vss", "r",   "vbn"),
+    ("MCA",  "nmosHV", 25.0, 1.0,  5, None, "xa",  "in",  "in"),
+    ("MP",   "pmosHV", 26.0, 1.0,  4, "in", "gd",  "in",  "r"),
+    ("MCB",  "nmosHV", 25.0, 1.0,  5, None, "xb",  "out", "in"),
+    ("MKAC", "pmosHV", 2.0,  1.0,  1, "ka", "ka",  "in",  "vbpc"),
+    ("MKA",  "pmosHV", 2.0,  8.0,  1, "vdd", "ka", "vdd", "vbp"),
+    ("MKB",  "pmosHV", 2.0,  8.0,  1, "vdd", "kb", "vdd", "vbp"),
+    ("MIV",  "pmosHV", 0.5,  8.0,  1, "vdd", "vs", "vdd", "vbp"),
+    ("MKBC", "pmosHV", 2.0,  1.0,  1, "kb", "kb",  "out", "vbpc"),
+    ("MRP",  "pmosHV", 40.0, 1.0,  4, "vs", "vss", "vs",  "r"),
+    ("MZ",   "pmosHV", 1.0,  2.0,  1, "vs", "k",   "vs",  "xa"),
+    ("MIK",  "nmosHV", 0.5,  32.0, 1, None, "vss", "k",   "vbn"),
+    ("MKC",  "nmosHV", 0.5,  1.0,  1, None, "vss", "k",   "k"),
+    ("MKD",  "nmosHV", 8.0,  1.0,  1, None, "vss", "gd",  "k"),
+]
 
 # --------------------------------------------------------------------------------------------------
 # Floor plan (um)
@@ -39,16 +48,11 @@ WELL_TAP     = 1.0    # ntap1 side (NBL.a wants 1 um)
 WELL_ENC     = 0.62   # NWell round P+ Activ and round the tap (NW.c1, NW.e1)
 ODD_DROP     = 0.25   # middle row: odd strips' pad centre below the Activ
 EVEN_DROP    = 0.85   # middle row: even rail's centre below the Activ, 0.3 um of M1 under the odd pads
-UPPER_RISE   = 0.42   # middle row's highest gate bar to the in bus centre, M2 space to the gate pads
+UPPER_RISE   = 0.42   # middle row's highest gate bar to the first upper bus centre, M2 space to the gate pads
 TAP_RISE     = 0.5    # well tap above the middle row's Activ bottom
-
-# middle row, left edges; the two wells stay more than 1.8 um apart (NW.b1)
-X_FOLLOW     = 1.0
-X_CASCODE_A  = 7.5
-X_SHIFT      = 18.5
-X_COUPLE     = 29.5
-X_CLAMP      = 47.0
-X_CASCODE_B  = 62.0
+DEVICE_GAP   = 2.0    # Activ to Activ between middle-row devices of one well or none
+WELL_GAP     = 2.2    # NWell to NWell of different nets (NW.b1 is 1.8), and NWell to N+ Activ
+MIDDLE_X0    = 1.0
 
 # kit rules used by the hand-drawn parts
 CONT         = 0.16   # Cnt.a
@@ -273,77 +277,81 @@ for index, (name, x, left, right, bar) in enumerate(units):
         bus_x["g"] += [bar[0], bar[2]]
 
 # --------------------------------------------------------------------------------------------------
-# Middle row: MNF, MCA, MP (well on in), MCC (well on gd), MD, MCB
+# Middle row: the cascodes, MP, the keep-alive sources, the bias followers and the collapse detector,
+# each PMOS in a well of its own with its tap at the right
 # --------------------------------------------------------------------------------------------------
-# upper buses, from the middle row up: in, vbnc, out, r, gd (the copy row's gate level)
-follow = fingered("nmosHV", X_FOLLOW, MIDDLE_Y, FOLLOW_W, FOLLOW_L, 1)
-cascode_a = fingered("nmosHV", X_CASCODE_A, MIDDLE_Y, CASCODE_W, CASCODE_L, CASCODE_NG)
-shift = fingered("pmosHV", X_SHIFT, MIDDLE_Y, SHIFT_W, SHIFT_L, SHIFT_NG)
-couple = fingered("pmosHV", X_COUPLE, MIDDLE_Y, COUPLE_W, COUPLE_L, 1)
-cascode_b = fingered("nmosHV", X_CASCODE_B, MIDDLE_Y, CASCODE_W, CASCODE_L, CASCODE_NG)
-clamp = fingered("nmosHV", X_CLAMP, MIDDLE_Y, CLAMP_W, CLAMP_L, 1)
-middle_top = max(d["gate"][3] for d in (follow, cascode_a, shift, couple, cascode_b, clamp))
-upper_y = {"in": middle_top + UPPER_RISE}
-for net in ("vbnc", "out", "r", "gd"):
-    upper_y[net] = upper_y["in"] + BUS_PITCH * (1 + ("vbnc", "out", "r", "gd").index(net))
-upper_x = {net: [] for net in upper_y}
+placed = []
+x = MIDDLE_X0
+for index, (name, kind, width, length, fingers, well_net, even_net, odd_net, gate_net) in enumerate(MIDDLE):
+    previous_well = MIDDLE[index - 1][5] if index else None
+    if index == 0:
+        x += WELL_ENC if well_net else 0.0
+    elif well_net is None and previous_well is None:
+        x += DEVICE_GAP
+    else:
+        # close the last well with its tap, keep NW.b1 to the next well or the NMOS Activ beyond
+        x += (WELL_ENC + WELL_TAP + WELL_ENC if previous_well else 0.0) + WELL_GAP
+        x += WELL_ENC if well_net else 0.0
+    dev = fingered(kind, x, MIDDLE_Y, width, length, fingers)
+    dev.update(name=name, x=x, well=well_net, nets=(even_net, odd_net, gate_net))
+    placed.append(dev)
+    x = dev["right"]
+    previous_well = well_net
+middle_right = x + (WELL_TAP + 2 * WELL_ENC if previous_well else 0.0)
 
-# wells with their taps, the tap beside the device's right edge
-for dev, net in ((shift, "in"), (couple, "gd")):
-    tap_x = dev["right"] + WELL_ENC
+middle_top = max(d["gate"][3] for d in placed)
+UPPER = ("in", "out", "vbnc", "r", "vdd", "vbp", "vbpc", "vbn", "ka", "kb", "vs", "k", "gd")
+upper_y = {net: middle_top + UPPER_RISE + BUS_PITCH * i for i, net in enumerate(UPPER)}
+upper_x = {net: [] for net in UPPER}
+
+
+def to_net(xc, y, net, rail):
+    # a rail (M1 or M2) or a gate pad at y to its net's bus
+    if net == "vss":
+        strip(xc, TIE_Y + TIE_HEIGHT, y)
+    elif net in bus_y:
+        riser(xc, y, bus_y[net])
+        bus_x[net].append(xc)
+    elif rail == "m2":
+        lift(xc, y, upper_y[net])
+        upper_x[net].append(xc)
+    else:
+        riser(xc, y, upper_y[net])
+        upper_x[net].append(xc)
+
+
+# a well with its own tap for every PMOS, so that no P+ Activ is far from a tap (LU.a)
+groups = [(dev["well"], [dev]) for dev in placed if dev["well"] is not None]
+for net, members in groups:
+    tap_x = members[-1]["right"] + WELL_ENC
     tap_y = MIDDLE_Y + TAP_RISE
     well_tap(tap_x, tap_y)
-    x_left = X_SHIFT if dev is shift else X_COUPLE
-    well(x_left, MIDDLE_Y, tap_x + WELL_TAP, dev["top"])
-    xc, yc = tap_x + WELL_TAP / 2, tap_y + WELL_TAP / 2
-    riser(xc, yc, upper_y[net])
-    upper_x[net].append(xc)
+    well(members[0]["x"], MIDDLE_Y, tap_x + WELL_TAP, max([d["top"] for d in members] + [tap_y + WELL_TAP]))
+    to_net(tap_x + WELL_TAP / 2, tap_y + WELL_TAP / 2, net, "m1")
 
-# xa and xb: the cascodes' sources down to the pair row's buses, over the tie line on Metal3
-for dev, net in ((cascode_a, "xa"), (cascode_b, "xb")):
-    xc = dev["even"][0]
-    riser(xc, dev["even_y"], bus_y[net])
-    bus_x[net].append(xc)
-
-# odd rails: MNF's, MCA's and MD's drains and MP's source to in, MCB's drain to out, MCC's to gd
-for dev, net in ((follow, "in"), (cascode_a, "in"), (shift, "in"), (cascode_b, "out"), (couple, "gd"),
-                 (clamp, "in")):
-    xc = dev["odd"][-1]
-    lift(xc, dev["odd_y"], upper_y[net])
-    upper_x[net].append(xc)
-
-# even rails: MNF's source to r, MP's drain, MCC's other plate and MD's source to gd
-for dev, net in ((follow, "r"), (shift, "gd"), (couple, "gd"), (clamp, "gd")):
-    xc = dev["even"][0]
-    riser(xc, dev["even_y"], upper_y[net])
-    upper_x[net].append(xc)
-
-# gates: MCA, MCB, MCC, MD on in by short M2 stubs; MNF on vbnc and MP on r over Metal3
-for dev in (cascode_a, cascode_b, couple, clamp):
+for dev in placed:
+    even_net, odd_net, gate_net = dev["nets"]
+    to_net(dev["even"][0], dev["even_y"], even_net, "m1")
+    to_net(dev["odd"][-1], dev["odd_y"], odd_net, "m2")
     xc = (dev["gate"][0] + dev["gate"][2]) / 2
     yc = (dev["gate"][1] + dev["gate"][3]) / 2
-    via_pad(xc, yc)
-    rect(METAL2, xc - BUS_WIDTH / 2, yc, xc + BUS_WIDTH / 2, upper_y["in"])
-    upper_x["in"].append(xc)
-for dev, net in ((follow, "vbnc"), (shift, "r")):
-    xc = (dev["gate"][0] + dev["gate"][2]) / 2
-    yc = (dev["gate"][1] + dev["gate"][3]) / 2
-    riser(xc, yc, upper_y[net])
-    upper_x[net].append(xc)
+    to_net(xc, yc, gate_net, "m1")
 
 # --------------------------------------------------------------------------------------------------
-# Copy row, upside down: MS (its own diode), MB2, MSR, MB3; gates on the upper gd bus, sources to the ring
+# Copy row, upside down: MS (its own diode) and MB2 as MS MB2 MB2 MS; gates on the upper gd bus, sources to
+# the ring
 # --------------------------------------------------------------------------------------------------
+copy_pitch = COPY_L + 2 * POLY_OVER
 copy_y = upper_y["gd"] + CONT / 2 + CONT_TO_ACT
-copy_row = [("MS", COPY_W, "gd"), ("MB2", COPY_W, "out"), ("MSR", SINK_W, "r"), ("MB3", SINK_W, "out")]
+copy_row = [("MS", "gd"), ("MB2", "out"), ("MB2", "out"), ("MS", "gd")]
+copy_w = COPY_W / COPY_UNITS
 x = 0.0
-copy_top = copy_y
-for name, width, drain in copy_row:
-    device("nmosHV", x, copy_y, width, PAIR_L)
-    bar = gate_contact(x, copy_y, PAIR_L, down=True)
+for name, drain in copy_row:
+    device("nmosHV", x, copy_y, copy_w, COPY_L)
+    bar = gate_contact(x, copy_y, COPY_L, down=True)
     via_row(bar[0] + VIA_END, bar[2] - VIA_END, upper_y["gd"], most=6)
     upper_x["gd"] += [bar[0], bar[2]]
-    drain_x = strip_x(x, "left", pair_pitch)
+    drain_x = strip_x(x, "left", copy_pitch)
     if drain == "gd":
         # diode: the drain strip joins the gate bar
         strip(drain_x, copy_y, bar[1])
@@ -352,28 +360,32 @@ for name, width, drain in copy_row:
         strip(drain_x, copy_y, upper_y[drain] - VIA / 2 - VIA_END)
         via_pad(drain_x, upper_y[drain])
         upper_x[drain].append(drain_x)
-    copy_top = max(copy_top, copy_y + width)
-    x += pair_pitch + UNIT_GAP
-ring_top = copy_top + RING_GAP
+    x += copy_pitch + UNIT_GAP
+copy_right = x - UNIT_GAP
+ring_top = copy_y + copy_w + RING_GAP
 x = 0.0
-for _, width, _ in copy_row:
-    strip(strip_x(x, "right", pair_pitch), copy_y + width, ring_top)
-    x += pair_pitch + UNIT_GAP
+for _ in copy_row:
+    strip(strip_x(x, "right", copy_pitch), copy_y + copy_w, ring_top)
+    x += copy_pitch + UNIT_GAP
 
 # --------------------------------------------------------------------------------------------------
-# Buses
+# Buses, each labelled port's bus reaching the cell's left side
 # --------------------------------------------------------------------------------------------------
 half = VIA / 2 + VIA_END
 for net, xs in bus_x.items():
     rect(METAL2, min(xs) - half, bus_y[net] - BUS_WIDTH / 2, max(xs) + half, bus_y[net] + BUS_WIDTH / 2)
-upper_x["vbnc"].append(0.0)
+UPPER_PORTS = ("in", "out", "vbnc", "vdd", "vbp", "vbpc", "vbn", "gd")
+for net in UPPER_PORTS:
+    upper_x[net].append(0.0)
 for net, xs in upper_x.items():
+    if not xs:
+        raise RuntimeError(f"rw_mirror: nothing drawn on the {net} bus")
     rect(METAL2, min(xs) - half, upper_y[net] - BUS_WIDTH / 2, max(xs) + half, upper_y[net] + BUS_WIDTH / 2)
 
 # --------------------------------------------------------------------------------------------------
 # Substrate ring, ThickGateOx over everything
 # --------------------------------------------------------------------------------------------------
-ring_left, ring_right = -RING_GAP, row_right + RING_GAP
+ring_left, ring_right = -RING_GAP, max(row_right, middle_right, copy_right) + RING_GAP
 outer = (ring_left - RING_WIDTH, ring_bottom - RING_WIDTH, ring_right + RING_WIDTH, ring_top + RING_WIDTH)
 sides = [(outer[0], outer[1], outer[2], ring_bottom), (outer[0], ring_top, outer[2], outer[3]),
          (outer[0], ring_bottom, ring_left, ring_top), (ring_right, ring_bottom, outer[2], ring_top)]
@@ -402,7 +414,7 @@ rect(TGO, outer[0] - TGO_ENC, outer[1] - TGO_ENC, outer[2] + TGO_ENC, outer[3] +
 # Port labels
 # --------------------------------------------------------------------------------------------------
 label(METAL1_PIN, "vss", outer[0], outer[1], outer[2], ring_bottom)
-for net in ("in", "out", "vbnc", "gd"):
+for net in UPPER_PORTS:
     xs = upper_x[net]
     label(METAL2_PIN, net, min(xs) - half, upper_y[net] - BUS_WIDTH / 2, min(xs) - half + 1.0,
           upper_y[net] + BUS_WIDTH / 2)

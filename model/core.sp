@@ -18,7 +18,7 @@ Vm5 i5 i5g 0
 xcore vdd 0 i1 i2 i3 i5 o4 o6c vbp vbpc vbn vbnc pd pdb i3 rw_core
 Vo4 o4 0 0.6
 Vm6 o6c o6 0
-xmir 0 o6 mo vbnc mg mg rw_mirror
+xmir vdd 0 o6 mo vbp vbpc vbn vbnc mg mg rw_mirror
 Vmo mo 0 0.6
 
 * input sinks, set from I3 once it is read

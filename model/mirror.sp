@@ -16,7 +16,7 @@ Vh0 i0p 0 @V_N@
 * I6 into in, out held at N
 Ii6 vdd ins DC @I0@ AC 0
 Vm6 ins in 0
-xmir 0 in mo vbnc mg mg rw_mirror
+xmir vdd 0 in mo vbp vbpc vbn vbnc mg mg rw_mirror
 Vmo mo 0 @V_N@
 
 .option gmin=1e-15 reltol=1e-5 abstol=1e-15

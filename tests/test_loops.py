@@ -118,10 +118,10 @@ def subckt(lines, name):
 
 
 # Driving port of each loop: instance and 1-based port position (the cells' symbols): rw_i0gen vo,
-# rw_gm da and db, rw_core i3 (d3), rw_tia lbd.
+# rw_gm da and db, rw_core i3 (d3), rw_tia lbd, rw_mirror gd.
 DRIVERS = {"xp_i0": ("xi0", 13), "xp_gmia": ("xgmi", 12), "xp_gmib": ("xgmi", 14),
            "xp_gmva": ("xgmv", 12), "xp_gmvb": ("xgmv", 14), "xp_s3": ("xcore", 5),
-           "xp_tia": ("xtia", 12), "xp_mir": ("xmir", 6)}
+           "xp_tia": ("xtia", 12), "xp_mir": ("xmir", 10)}
 
 
 def test_wrapper_is_the_product_with_probes():
