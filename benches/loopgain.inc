@@ -11,6 +11,8 @@
 *   loop_fmin, loop_fmax, loop_ppd   optional sweep (default 1 Hz to 1 GHz, 40 points a decade)
 *   loop_tag     optional suffix of every printed name and of the loop_pm, loop_t0 and loop_ugf
 *                variables (pm_<loop><tag>_deg, pm_min<tag>_deg)
+*   loop_carry   optional margin from earlier inclusions: pm_min<tag>_deg is then the least of it and
+*                this inclusion's loops, and loop_worst holds that least at the end
 * A deck that reads its loops at several operating points includes this file once for each, after a
 * .control block that alters the circuit and sets loop_tag. ngspice warns that loop_probe is redefined
 * at the second include and keeps the first definition.
@@ -63,6 +65,9 @@ else
 end
 set loop_fail = 0
 set loop_worst = 1e6
+if $?loop_carry
+  set loop_worst = "$loop_carry"
+end
 set group_worst = 1e6
 set group_count = 0
 set group_size = 0

@@ -83,7 +83,7 @@ C {lab_pin.sym} 80 760 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 120 790 0 0 {name=l39 lab=ka}
 C {lab_pin.sym} 120 760 0 0 {name=l40 lab=vdd}
 T {MKA 2u/8u: keep-alive, I0/2 from vbp into in, so MP, MS and the pair} 160 750 0 0 0.2 0.2 {}
-T {stay biased when I6 is small or zero} 160 770 0 0 0.2 0.2 {}
+T {stay biased and fast when I6 is small or zero} 160 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 760 0 0 {name=MKAC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 730 0 0 {name=l41 lab=ka}
 C {lab_pin.sym} 1480 760 0 0 {name=l42 lab=vbpc}
@@ -102,40 +102,3 @@ C {lab_pin.sym} 80 980 0 0 {name=l50 lab=vbpc}
 C {lab_pin.sym} 120 1010 0 0 {name=l51 lab=out}
 C {lab_pin.sym} 120 980 0 0 {name=l52 lab=kb}
 T {MKBC = MKAC: MKA and MKB see the same VDS} 160 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 980 0 0 {name=MIV l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 950 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 1480 980 0 0 {name=l54 lab=vbp}
-C {lab_pin.sym} 1520 1010 0 0 {name=l55 lab=vs}
-C {lab_pin.sym} 1520 980 0 0 {name=l56 lab=vdd}
-T {MIV 0.5u/8u: I0/8 for the collapse detector} 1560 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 980 0 0 {name=MRP l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 950 0 0 {name=l57 lab=vs}
-C {lab_pin.sym} 2880 980 0 0 {name=l58 lab=r}
-C {lab_pin.sym} 2920 1010 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 2920 980 0 0 {name=l60 lab=vs}
-T {MRP 40u/1u (well on vs): vs = r + VSG, in's level less about 40 mV} 2960 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MZ l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1170 0 0 {name=l61 lab=vs}
-C {lab_pin.sym} 80 1200 0 0 {name=l62 lab=xa}
-C {lab_pin.sym} 120 1230 0 0 {name=l63 lab=k}
-C {lab_pin.sym} 120 1200 0 0 {name=l64 lab=vs}
-T {MZ 1u/2u (well on vs): conducts when xa falls under its level,} 160 1190 0 0 0.2 0.2 {}
-T {which happens when the pair sinks more than in brings} 160 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1200 0 0 {name=MIK l=32u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 0 {name=l65 lab=k}
-C {lab_pin.sym} 1480 1200 0 0 {name=l66 lab=vbn}
-C {lab_pin.sym} 1520 1230 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 1520 1200 0 0 {name=l68 lab=vss}
-T {MIK 0.5u/32u: I0/16 holds k low against MZ's leakage} 1560 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1200 0 0 {name=MKC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 1170 0 0 {name=l69 lab=k}
-C {lab_pin.sym} 2880 1200 0 0 {name=l70 lab=k}
-C {lab_pin.sym} 2920 1230 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 2920 1200 0 0 {name=l72 lab=vss}
-T {MKC 0.5u/1u: k's diode, takes what MZ brings over MIK's share} 2960 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1420 0 0 {name=MKD l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1390 0 0 {name=l73 lab=gd}
-C {lab_pin.sym} 80 1420 0 0 {name=l74 lab=k}
-C {lab_pin.sym} 120 1450 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 120 1420 0 0 {name=l76 lab=vss}
-T {MKD 8u/1u: 16 times MKC; pulls gd down, at most about 1 uA at typ} 160 1410 0 0 0.2 0.2 {}

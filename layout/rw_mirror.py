@@ -24,13 +24,7 @@ MIDDLE = [
     ("MKAC", "pmosHV", 2.0,  1.0,  1, "ka", "ka",  "in",  "vbpc"),
     ("MKA",  "pmosHV", 2.0,  8.0,  1, "vdd", "ka", "vdd", "vbp"),
     ("MKB",  "pmosHV", 2.0,  8.0,  1, "vdd", "kb", "vdd", "vbp"),
-    ("MIV",  "pmosHV", 0.5,  8.0,  1, "vdd", "vs", "vdd", "vbp"),
     ("MKBC", "pmosHV", 2.0,  1.0,  1, "kb", "kb",  "out", "vbpc"),
-    ("MRP",  "pmosHV", 40.0, 1.0,  4, "vs", "vss", "vs",  "r"),
-    ("MZ",   "pmosHV", 1.0,  2.0,  1, "vs", "k",   "vs",  "xa"),
-    ("MIK",  "nmosHV", 0.5,  32.0, 1, None, "vss", "k",   "vbn"),
-    ("MKC",  "nmosHV", 0.5,  1.0,  1, None, "vss", "k",   "k"),
-    ("MKD",  "nmosHV", 8.0,  1.0,  1, None, "vss", "gd",  "k"),
 ]
 
 # --------------------------------------------------------------------------------------------------
@@ -48,7 +42,7 @@ WELL_TAP     = 1.0    # ntap1 side (NBL.a wants 1 um)
 WELL_ENC     = 0.62   # NWell round P+ Activ and round the tap (NW.c1, NW.e1)
 ODD_DROP     = 0.25   # middle row: odd strips' pad centre below the Activ
 EVEN_DROP    = 0.85   # middle row: even rail's centre below the Activ, 0.3 um of M1 under the odd pads
-UPPER_RISE   = 0.42   # middle row's highest gate bar to the first upper bus centre, M2 space to the gate pads
+UPPER_RISE   = 0.8    # middle row's highest gate bar to the first upper bus centre, M2 space to a riser's pad
 TAP_RISE     = 0.5    # well tap above the middle row's Activ bottom
 DEVICE_GAP   = 2.0    # Activ to Activ between middle-row devices of one well or none
 WELL_GAP     = 2.2    # NWell to NWell of different nets (NW.b1 is 1.8), and NWell to N+ Activ
@@ -277,8 +271,8 @@ for index, (name, x, left, right, bar) in enumerate(units):
         bus_x["g"] += [bar[0], bar[2]]
 
 # --------------------------------------------------------------------------------------------------
-# Middle row: the cascodes, MP, the keep-alive sources, the bias followers and the collapse detector,
-# each PMOS in a well of its own with its tap at the right
+# Middle row: the cascodes, MP, the keep-alive sources and r's follower, each PMOS in a well of its own
+# with its tap at the right
 # --------------------------------------------------------------------------------------------------
 placed = []
 x = MIDDLE_X0
@@ -300,7 +294,7 @@ for index, (name, kind, width, length, fingers, well_net, even_net, odd_net, gat
 middle_right = x + (WELL_TAP + 2 * WELL_ENC if previous_well else 0.0)
 
 middle_top = max(d["gate"][3] for d in placed)
-UPPER = ("in", "out", "vbnc", "r", "vdd", "vbp", "vbpc", "vbn", "ka", "kb", "vs", "k", "gd")
+UPPER = ("in", "out", "vbnc", "r", "vdd", "vbp", "vbpc", "vbn", "ka", "kb", "gd")
 upper_y = {net: middle_top + UPPER_RISE + BUS_PITCH * i for i, net in enumerate(UPPER)}
 upper_x = {net: [] for net in UPPER}
 

@@ -37,7 +37,7 @@ Vout out 0 {vlow}
 * Headroom is read on replicas that copy each device's terminal voltages, so that it needs no device
 * name inside the cell and reads the same on the extracted netlist. The signal path is the pair, its
 * cascodes, MP, MS and MB2. The keep-alive sources carry a fixed I0/2 and no signal; their margin is
-* printed apart (the vbp unit's own, set by vbpc). The bias and collapse-detector devices carry none.
+* printed apart (the vbp unit's own, set by vbpc). MNF and MSR, which set r, carry none.
 Exa  nxa  0 xmir.xa 0 1
 Exb  nxb  0 xmir.xb 0 1
 Eka  nka  0 xmir.ka 0 1
