@@ -65,40 +65,54 @@ C {lab_pin.sym} 80 540 0 0 {name=l26 lab=gd}
 C {lab_pin.sym} 120 570 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 120 540 0 0 {name=l28 lab=vss}
 T {MB2 = MS: returns MS's current to out} 160 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 540 0 0 {name=MNF l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 510 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 1480 540 0 0 {name=l30 lab=vbnc}
-C {lab_pin.sym} 1520 570 0 0 {name=l31 lab=r}
-C {lab_pin.sym} 1520 540 0 0 {name=l32 lab=vss}
-T {MNF 5u/4u: follower on vbnc at 0.1 I0; r = vbnc - VGS, free of the NMOS VT} 1560 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 540 0 0 {name=MSR l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 510 0 0 {name=l33 lab=r}
-C {lab_pin.sym} 2880 540 0 0 {name=l34 lab=vbn}
-C {lab_pin.sym} 2920 570 0 0 {name=l35 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 540 0 0 {name=MCC l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 510 0 0 {name=l29 lab=gd}
+C {lab_pin.sym} 1480 540 0 0 {name=l30 lab=in}
+C {lab_pin.sym} 1520 570 0 0 {name=l31 lab=gd}
+C {lab_pin.sym} 1520 540 0 0 {name=l32 lab=gd}
+T {MCC 10u/10u, accumulation (about 0.5 pF) from in to gd: carries fast input} 1560 530 0 0 0.2 0.2 {}
+T {edges into gd, since MP's share alone would let in swing and couple through MCB} 1560 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 540 0 0 {name=MD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 510 0 0 {name=l33 lab=in}
+C {lab_pin.sym} 2880 540 0 0 {name=l34 lab=in}
+C {lab_pin.sym} 2920 570 0 0 {name=l35 lab=gd}
 C {lab_pin.sym} 2920 540 0 0 {name=l36 lab=vss}
-T {MSR 0.5u/20u: r's sink, 0.1 I0 from vbn} 2960 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 760 0 0 {name=MKA l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MD 2u/1u: clamp diode from in to gd, off in normal use (in - gd stays under its} 2960 530 0 0 0.2 0.2 {}
+T {body-raised VT); it charges gd at once when I6 returns, so in cannot run away} 2960 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 760 0 0 {name=MNF l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 730 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 80 760 0 0 {name=l38 lab=vbp}
-C {lab_pin.sym} 120 790 0 0 {name=l39 lab=ka}
-C {lab_pin.sym} 120 760 0 0 {name=l40 lab=vdd}
-T {MKA 2u/8u: keep-alive, I0/2 from vbp into in, so MP, MS and the pair} 160 750 0 0 0.2 0.2 {}
-T {stay biased and fast when I6 is small or zero} 160 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 760 0 0 {name=MKAC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 730 0 0 {name=l41 lab=ka}
-C {lab_pin.sym} 1480 760 0 0 {name=l42 lab=vbpc}
-C {lab_pin.sym} 1520 790 0 0 {name=l43 lab=in}
-C {lab_pin.sym} 1520 760 0 0 {name=l44 lab=ka}
-T {MKAC 2u/1u: its cascode on vbpc} 1560 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 760 0 0 {name=MKB l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 760 0 0 {name=l38 lab=vbnc}
+C {lab_pin.sym} 120 790 0 0 {name=l39 lab=r}
+C {lab_pin.sym} 120 760 0 0 {name=l40 lab=vss}
+T {MNF 5u/4u: follower on vbnc at 0.1 I0; r = vbnc - VGS, free of the NMOS VT} 160 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 760 0 0 {name=MSR l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 730 0 0 {name=l41 lab=r}
+C {lab_pin.sym} 1480 760 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 1520 790 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1520 760 0 0 {name=l44 lab=vss}
+T {MSR 0.5u/20u: r's sink, 0.1 I0 from vbn} 1560 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 760 0 0 {name=MKA l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 730 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 2880 760 0 0 {name=l46 lab=vbp}
-C {lab_pin.sym} 2920 790 0 0 {name=l47 lab=kb}
+C {lab_pin.sym} 2920 790 0 0 {name=l47 lab=ka}
 C {lab_pin.sym} 2920 760 0 0 {name=l48 lab=vdd}
-T {MKB = MKA: the same I0/2 into out, so the sink at out carries I6 alone} 2960 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 980 0 0 {name=MKBC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 950 0 0 {name=l49 lab=kb}
+T {MKA 2u/8u: keep-alive, I0/2 from vbp into in, so MP, MS and the pair} 2960 750 0 0 0.2 0.2 {}
+T {stay biased and fast when I6 is small or zero} 2960 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 980 0 0 {name=MKAC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 950 0 0 {name=l49 lab=ka}
 C {lab_pin.sym} 80 980 0 0 {name=l50 lab=vbpc}
-C {lab_pin.sym} 120 1010 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 120 980 0 0 {name=l52 lab=kb}
-T {MKBC = MKAC: MKA and MKB see the same VDS} 160 970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1010 0 0 {name=l51 lab=in}
+C {lab_pin.sym} 120 980 0 0 {name=l52 lab=ka}
+T {MKAC 2u/1u: its cascode on vbpc} 160 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 980 0 0 {name=MKB l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 950 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 1480 980 0 0 {name=l54 lab=vbp}
+C {lab_pin.sym} 1520 1010 0 0 {name=l55 lab=kb}
+C {lab_pin.sym} 1520 980 0 0 {name=l56 lab=vdd}
+T {MKB = MKA: the same I0/2 into out, so the sink at out carries I6 alone} 1560 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 980 0 0 {name=MKBC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 950 0 0 {name=l57 lab=kb}
+C {lab_pin.sym} 2880 980 0 0 {name=l58 lab=vbpc}
+C {lab_pin.sym} 2920 1010 0 0 {name=l59 lab=out}
+C {lab_pin.sym} 2920 980 0 0 {name=l60 lab=kb}
+T {MKBC = MKAC: MKA and MKB see the same VDS} 2960 970 0 0 0.2 0.2 {}

@@ -21,6 +21,8 @@ MIDDLE = [
     ("MCA",  "nmosHV", 25.0, 1.0,  5, None, "xa",  "in",  "in"),
     ("MP",   "pmosHV", 26.0, 1.0,  4, "in", "gd",  "in",  "r"),
     ("MCB",  "nmosHV", 25.0, 1.0,  5, None, "xb",  "out", "in"),
+    ("MCC",  "pmosHV", 10.0, 10.0, 1, "gd", "gd", "gd",  "in"),
+    ("MD",   "nmosHV", 2.0,  1.0,  1, None, "gd",  "in",  "in"),
     ("MKAC", "pmosHV", 2.0,  1.0,  1, "ka", "ka",  "in",  "vbpc"),
     ("MKA",  "pmosHV", 2.0,  8.0,  1, "vdd", "ka", "vdd", "vbp"),
     ("MKB",  "pmosHV", 2.0,  8.0,  1, "vdd", "kb", "vdd", "vbp"),
@@ -271,7 +273,7 @@ for index, (name, x, left, right, bar) in enumerate(units):
         bus_x["g"] += [bar[0], bar[2]]
 
 # --------------------------------------------------------------------------------------------------
-# Middle row: the cascodes, MP, the keep-alive sources and r's follower, each PMOS in a well of its own
+# Middle row: the cascodes, MP, MCC, MD, the keep-alive sources and r's follower, each PMOS in a well of its own
 # with its tap at the right
 # --------------------------------------------------------------------------------------------------
 placed = []
