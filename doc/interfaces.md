@@ -43,7 +43,7 @@ in the offset and both slopes.
 | rw_i0gen | vdd vss vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vo | i3, i5: cascoded NMOS sinks of I0 (compliance down to 0.6 V); i0p: cascoded PMOS source of I0 into N at 0.6 V; pdb an output |
 | rw_gm (param lr) | vdd vss inp inn op on on2 vbp vbpc vbn vbnc da ga db gb | op sinks I0 - i (copy of the inp-side shunt), on and on2 sink I0 + i (copies of the inn-side shunt), i = (inp - inn)/R, R = rhigh of length lr; outputs are cascoded, compliance down to 0.5 V |
 | rw_core | vdd vss i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc pd pdb s3g | i1, i2, i5: nodes that the sinks I1, I2, I5 pull from, the drains of the level-shift diodes under the loop diodes g1, g2, g5 (at least 1.07 V at slow_cold); i3: d3, which I3 pulls from; o4 sources I4 = I1*I2/I3 into N (0.6 V); o6 sources I6 = I1*I5/I3 into the mirror's input; pd, pdb clamp the loop gates and d3 off in power-down |
-| rw_mirror | vss in out vbnc g gd | in takes I6 (0.15 to 3 uA); out sinks the same current from N at 0.6 V; g: the pair's gates, gd: their drive (MP, MS, MCC, MD) |
+| rw_mirror | vdd vss in out vbp vbpc vbn vbnc g gd | in takes I6 (0 to 3 uA); out sinks the same current from N at 0.6 V; g: the pair's gates, gd: their drive (MP, MS, MCC, MD); vbp and vbpc bias the keep-alive sources (I0/2 into in and the same into out), vbn the sink of r's follower |
 | rw_tia | vdd vss n ref out vbp vbpc vbn vbnc pd pdb lbd | n: summing node (inverting input); ref: vref pin (non-inverting input); Rf = 470 k from n to out with Cf; out into 2 pF; pulled to vss in pd |
 
 ## Top level (rhowatt.spice)
@@ -51,7 +51,7 @@ in the offset and both slopes.
     xgmi  vdd vss isp isn i1 vdd vdd vbp vbpc vbn vbnc gia gia gib gib      rw_gm lr=84.45u (R1 = 125 k)
     xgmv  vdd vss vsp vsn vdd i2 n vbp vbpc vbn vbnc gva gva gvb gvb        rw_gm lr=169.0u (R2 = 250 k; on2 = I2' from N)
     xcore vdd vss i1 i2 i3 i5 n o6 vbp vbpc vbn vbnc pd pdb i3              rw_core   (o4 -> N; s3g joined to i3)
-    xmir  vss o6 n vbnc mg mg                                               rw_mirror (gd joined to g)
+    xmir  vdd vss o6 n vbp vbpc vbn vbnc mg mg                              rw_mirror (gd joined to g)
     xtia  vdd vss n vref out vbp vbpc vbn vbnc pd pdb out                   rw_tia    (lbd joined to out)
 The unused GM outputs are tied to vdd so that both sides of each GM load their X nodes alike.
 N collects Iout = I4 + I0' - I6 - I2' = -i1*i2/I0 and out = vref - Rf*Iout = vref + K*x*y.
