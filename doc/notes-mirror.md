@@ -29,7 +29,27 @@ and 0.3 pF on in for the core output's drain and route in the step bench.
 
 The keep-alive adds I0 of supply current (two sources of I0/2), and MNF adds 0.1 I0.
 
-## 2. Inversion level of the pair
+## 2. The channel with the drawn mirror
+
+Every run below is `signoff sim signoff/rhowatt.toml BENCH --corner CORNER` on commit 040780c with the
+drawn core and mirror extracted, run folders under /work/runs/mirror (ch_BENCH_CORNER).
+
+| figure | now | the cell before | run |
+|---|---|---|---|
+| overrange wrong sign, typ (% FS, limit 5) | 8.78 | 17.7 | overrange, typ (ch_overrange_typ2) |
+| overrange recovery, typ (us, limit 5) | 2.37 | 4.13 | same run |
+| mirror loop at x = +FS / -FS / -2FS (deg), typ | 83.3 / 84.1 / 84.2 | read at one point only | loops, typ (ch_loops_typ2) |
+| same, slow_cold | 82.8 / 83.7 / 83.8 | | loops, slow_cold |
+| same, fast_hot | 83.9 / 84.5 / 84.5 | | loops, fast_hot |
+| stability_all, typ / slow_cold / fast_hot (deg) | 69.2 / 68.6 / 61.9 | | loops (the GM and TIA loops set it) |
+| bw_i / bw_v, typ (kHz, limit 200) | 825 / 438 | 945 / 460 | ac, typ |
+| nonlinearity / gain error, typ | 0.125 % FS / -0.10 % | 0.124 % FS | grid, typ |
+
+The wrong sign halves but stays over its 5 % FS limit at typ. The current bandwidth falls by 13 %, so
+part of the margin of bandwidth_current pays for the keep-alive drive; both bandwidth rows keep more
+than twice their limit at typ.
+
+## 3. Inversion level of the pair
 
 rw_mirror_gmid.sp sweeps one device of the pair's geometry (64u/10.5u, drain at xa's 0.33 V) and reads
 gm/Id where it carries k*I0. At k = 0.2 / 0.5 / 1 / 1.5 / 1.8 / 2 it reads 25.0 / 21.8 / 18.8 / 16.9 /
@@ -43,7 +63,7 @@ on MCB. A pair in strong inversion at I0 (overdrive near 0.2 V, so about 0.27 V 
 0.37 V on MB and as much again on MCB, about 0.6 V against the 0.58 V that out leaves, before any
 margin. The pair stays as strongly inverted as the rows allow.
 
-## 3. Failures and attempts
+## 4. Failures and attempts
 
 - **A unity class-AB buffer from MS's node to the pair oscillated.** A PMOS follower into an NMOS
   flipped-voltage follower with a parallel follower (about 3.5 I0) drove g from the MS/MP node.
@@ -77,7 +97,7 @@ margin. The pair stays as strongly inverted as the rows allow.
   current, so extra drive on g runs out of phase margin. The rise meets about 0.6 us. The row-level
   target stays open.
 
-## 4. Layout
+## 5. Layout
 
 layout/rw_mirror.py places MA and MB as dummy A B B A dummy, MS and MB2 as MS MB2 MB2 MS in the top
 row, and the cascodes, MP, MCC, MD, the keep-alive sources and r's follower in the middle row. Each PMOS
