@@ -42,6 +42,8 @@ drawn core and mirror extracted, run folders under /work/runs/mirror (ch_BENCH_C
 | overrange wrong sign / recovery, slow_cold | 0 % FS / 2.61 us | 0 % FS / 4.97 us | overrange, slow_cold |
 | supply ripple stretch, typ (% FS, limit 0.5) | 12.1 | 13.2 | ripple, typ |
 | wake rows, typ | all met (pd current 0.0016 uA, start-up 4.8 us) | | wake, typ |
+| supply current, typ (uA, limit 80) | 52.6 (51.5 at zero input) | 51.5 at zero input | idd, typ |
+| model agreement / on the edges, typ (% FS) | 0.036 / 0.068 | | model, typ (the mirror characterised through model/mirror.sp) |
 | mirror loop at x = +FS / -FS / -2FS (deg), typ | 83.3 / 84.1 / 84.2 | read at one point only | loops, typ (ch_loops_typ2) |
 | same, slow_cold | 82.8 / 83.7 / 83.8 | | loops, slow_cold |
 | same, fast_hot | 83.9 / 84.5 / 84.5 | | loops, fast_hot |
