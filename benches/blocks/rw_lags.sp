@@ -24,15 +24,19 @@ Fbnc vdd vbnc Vi0m 1
 Xbnc vbnc vbnc ncs 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
 
 * core and mirror as in the channel, N held at 0.6 V by two ammeters
-xcore vdd 0 i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc 0 vdd s3g rw_core
+xcore vdd 0 i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc 0 vdd s3g s3 rw_core
 xp_s3 i3 s3g loop_short
-xmir 0 o6 om vbnc mg mg rw_mirror
+xmir vdd 0 o6 om vbp vbpc vbn vbnc mg mg rw_mirror
 Vo4 o4 0 0.6
 Vom om 0 0.6
 
 * inputs I1, I2
 Ii1 i1 0 DC 1u AC 0
-Ii2 i2 0 DC 1u AC 0
+Ii2 i2 i2m DC 1u AC 0
+Vi2m i2m 0 0
+
+* GM_V's complementary copy 2 I0 - I2 out of s3, as its op output in the channel
+Bi2c s3 0 I = 2*i(Vi0m) - i(Vi2m)
 
 * I3, I5 under the copies' cascode
 Xs3c i3 vbnc s3n 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
