@@ -527,15 +527,18 @@ its application. The table lists them with the rows they feed.
 | grid.sp | DC over the 9x9 grid at +-80 % FS; benches/fit.py fits k*x*y + a*x + b*y + c | nonlinearity, gain_error |
 | zero.sp | operating points at (0,0), (+-FS,0) and (0,+-FS), 30 mismatch samples | feedthrough_sigma, feedthrough_nominal |
 | drift.sp | a 3x3 grid at the run's temperature and at 27 C in one run | gain_drift |
-| ac.sp | small-signal response from each input, the other at +-80 % FS | bandwidth_current, bandwidth_voltage |
+| ac.sp | small-signal response from each input, the other at +-80 % FS; both inputs' responses at the four grid corners (benches/peaking.inc) | bandwidth_current, bandwidth_voltage, ac_peaking |
 | idd.sp | mean supply current over five grid points in a transient | supply_current |
-| loops.sp | loop gain of every feedback loop, opened at its port pair (benches/loops_wrap.sp) | stability rows |
-| wake.sp | release of pd and a 10 us supply ramp | startup rows, power-down rows |
-| overrange.sp | either input to twice full scale and back | overrange_sign, overrange_recovery |
+| loops.sp | loop gain of every feedback loop, opened at its port pair (benches/loops_wrap.sp); the mirror's loop at x = +FS, -FS and -2FS | stability rows |
+| wake.sp | release of pd and a 10 us supply ramp | startup rows, power-down rows, wake_out_max |
+| overrange.sp | either input to twice full scale and back, and from twice full scale back to half full scale of the same sign | overrange_sign, overrange_recovery |
+| step.sp | either input from +80 % to -80 % FS and back (0.1 us edges), the other at +FS and at -FS; benches/step.py | step_overshoot, step_against, step_settle |
 | ripple.sp | 50 mV of 1 MHz ripple on vdd | supply_ripple_stretch |
 | model.py (command) | characterises the blocks, runs the model and the transistors over the grid and edges | model_agreement, model_fs_agreement, model_gain_error |
 | thd.py (command) | characterises the blocks, model THD at 10 kHz, static THD of model and transistors | thd_current, thd_voltage, thd_static_*, thd_tie |
-| blocks/rw_core.sp | the core with ideal input currents | core_nonlinearity |
+| blocks/rw_core.sp | the core with ideal input currents; I2 stepped by 2 I0 | core_nonlinearity, s3_step_i6 |
+| blocks/rw_lags.sp | the core and mirror's output currents from I1 and I2 over 25 operating points (.ac), read by doc/dynamics.py | the dynamics budget, section 8.5 |
+| blocks/rw_mirror_step.sp, rw_mirror_gmid.sp | the mirror's output on a step of its input; the pair's gm/Id over its current | sections 7.4 and 8.2 |
 
 ### 11.2 Wire loads
 
