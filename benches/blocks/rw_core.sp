@@ -58,7 +58,9 @@ Xskc sk vbnc skn 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 Xsk1 skn vbs 0 0 sg13_hv_nmos w=8u l=12u ng=1 m=1
 Xsk2 skn vbs 0 0 sg13_hv_nmos w=8u l=12u ng=1 m=1
 
-.options gmin=1e-15 reltol=1e-5 abstol=1e-15
+* Gear integration: with CS on i2 the extracted core stopped at the start of a step transient
+* ("timestep too small") under the default trapezoidal rule at typ and slow_cold.
+.options gmin=1e-15 reltol=1e-5 abstol=1e-15 method=gear
 .control
 set num_threads=1
 set noaskquit
