@@ -175,7 +175,7 @@ T {budget: K = R0*Rf/(R1*R2*vref), Function and scaling: a ratio of rhigh} -60 -
 C {lab_pin.sym} -100 -1030 0 0 {name=l85 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -100 -970 0 0 {name=l86 sig_type=std_logic lab=xb}
 T {R: rhigh w=1u l=lr (lr 84.45u = 125 k, 169.0u = 250 k at typ)} -60 -1010 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -470 0 0 {name=CL model=cap_cmim w=46.2u l=46.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -470 0 0 {name=CL model=cap_cmim w=43.2u l=43.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -500 0 0 {name=l301 sig_type=std_logic lab=hon2}
 C {lab_pin.sym} 1000 -440 0 0 {name=l302 sig_type=std_logic lab=vss}
-T {CL 46.2u x 46.2u MIM (3.2 pF) on hon2: I2' lags with gm(MOON2C)/CL as the core's I4 lags I2 behind g2 and i2, which CS (2 pF, i2 to s3) slows; at fast_hot the y step at x = -FS goes against the step by 44 / 11.5 / 3.1 / 1.8 % FS with 1.4 / 2.5 / 3.2 / 4 pF (step bench), but 4 pF reads 75 % FS of wrong sign from y = +2FS to -2FS (overrange bench), where I2' turns off slower than I4} 1040 -480 0 0 0.2 0.2 {}
+T {CL 43.2u x 43.2u MIM (2.8 pF) on hon2: I2' lags with gm(MOON2C)/CL as the core's I4 lags I2 behind g2 and i2, which CS (2 pF, i2 to s3) slows. Step bench at typ, y step at x = -FS: 12.4 / 6.8 / 2.9 % FS against the step with 2.5 / 2.8 / 3.2 pF; overrange bench at typ, y from +2FS to -2FS at x = -FS: 3.2 pF reads 91 % FS of wrong sign (I2' turns off slower than I4), 2.8 pF stays under the x events} 1040 -480 0 0 0.2 0.2 {}

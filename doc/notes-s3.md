@@ -40,10 +40,10 @@ of i2 now comes from s3, as the copy's change does, so s3 sees far less of the m
 copy and M2's current. CS sits over the s3 well, its bottom plate on Metal5 to the s3 vertical and its
 top plate on TopMetal1 up to the i2 shift's gate tap. The ports are unchanged.
 
-CS slows g2 and i2, so I4 now lags I2 by more. GM_V's CL, which gives I2' the same lag, was raised from
-1.4 pF to 4 pF (51.6 um square) to match. With 1.4 pF the step bench's y step at x = -FS went 43.8 %
-FS against the step at fast_hot (run /work/runs/s3/ch/cs_step_ff); with 4 pF it goes 1.8 % FS
-(run /work/runs/s3/ch/cl4_step_ff).
+CS slows g2 and i2, so I4 now lags I2 by more, and GM_V's CL, which gives I2' the same lag, had to
+grow with it. A larger CL holds the step bench's in-range y step but lengthens the tail of I2' when I2
+goes to zero, which the overrange bench's y step from +2FS to -2FS at x = -FS shows as a dip of the
+wrong sign. CL was set to 3.2 pF (46.2 um square) between the two; section 4 gives the sweep.
 
 The core bench moved to Gear integration: the extracted core with CS stopped at the start of a step
 transient ("timestep too small") under the trapezoidal rule at typ and slow_cold (run /work/runs/s3/so).
@@ -65,19 +65,35 @@ The same run passes DRC and LVS; `make rules` passes. The core's supply current 
 at fast_hot). The budget of 0.03 I0 is not met: the figure falls by 2.0 to 2.8 times and stays 6 to 7.5
 times over.
 
-Channel, step bench at fast_hot (y steps at x = -FS and +FS, % FS):
+CS and CL against the step and overrange benches (signoff sim on the drawn core, % FS; the step
+figures are the y steps' own, the overrange figure is the y step from +2FS to -2FS at x = -FS where it
+is the worst event, otherwise the bench's worst, which is then an x event). Run folders are under
+/work/runs/s3/ch; "base" is 8205b41.
 
-| build | y up, x = -FS: overshoot / against | y down, x = -FS: against | y up, x = +FS: overshoot | run |
+| build | step, y up at x = -FS: overshoot / against, fast_hot | same, typ | overrange_sign fast_hot | overrange_sign typ |
 |---|---|---|---|---|
-| 8205b41 | 29.4 / 0.01 | 0.0002 | 2.35 | ch/base_step_ff |
-| CS, CL 1.4 pF | 0.02 / 43.8 | 17.0 | 1.44 | ch/cs_step_ff |
-| CS, CL 4 pF | 0.07 / 1.8 | 0.000003 | 1.30 | ch/cl4_step_ff |
+| base | 29.4 / 0.01 | not run | 28.8 (x event) | 31.3 (x event) |
+| CS, CL 1.4 pF | 0.02 / 43.8 (y down: 17.0 against) | not run | 23.2 (x event) | 25.8 (x event) |
+| CS, CL 2.5 pF | 0.04 / 11.5 | 0.001 / 12.4 | 23.3 (x event) | 25.8 (x event) |
+| CS, CL 3.2 pF | 0.05 / 3.1 | 0.002 / 2.9 | 23.2 (x event) | 91.3 (y event) |
+| CS, CL 4 pF | 0.07 / 1.8 | 0.003 / 1.6 | 75.0 (y event) | not run |
 
-The step rows still fail at fast_hot on the x steps (108 % FS overshoot at x down with y = +FS, 4.49 us
-settling), which are the mirror's and did not move.
+Every other y step of the step bench stays within 1.5 % FS overshoot and 1.1 % FS against in these
+runs. The step rows still fail on the x steps (108 to 111 % FS overshoot at x down with y = +FS, 4.5 us
+settling at fast_hot and 6.4 us at typ), which are the mirror's and did not move. Overrange recovery
+is 3.2 to 3.3 us at fast_hot and 6.38 to 6.40 us at typ in every build, the base included (the same
+return, y from -2FS to -50 % FS at x = +FS).
 
-Channel, ac bench at slow_cold with CS and CL 1.4 pF (run ch/cs_ac_sc): bw_v 861 kHz, bw_i 831 kHz,
-peaking from y at most 0.46 dB; ac_peaking 5.05 dB is from x (the mirror).
+The y event of the overrange bench is a dip: out crosses to the new sign 0.25 us after the edge, then
+I4 turns off faster than I2', whose cascode source keeps discharging CL, and out returns to the old
+sign by 75 % FS (CL 4 pF, fast_hot, waveform in /work/runs/s3/ovw) and 91 % FS (CL 3.2 pF, typ,
+/work/runs/s3/ovw_typ). The lag that CL gives follows a different law from the core's when the current
+goes to zero, so no single CL holds both benches at every corner: at typ the step needs more than
+2.5 pF and the overrange less than 3.2 pF.
+
+Loops bench at fast_hot (CS, CL 4 pF, run ch/cs_loops_ff): pm_s3 64.1 deg (67.1 deg recorded for the op copy alone, in the
+channel), pm_min 64.1 deg. Ac bench at slow_cold (CS, CL 1.4 pF, run ch/cs_ac_sc): bw_v 861 kHz, bw_i
+831 kHz, peaking from y at most 0.46 dB; ac_peaking 5.05 dB is from x (the mirror).
 
 ## 5. Attempts toward 0.03 I0
 
