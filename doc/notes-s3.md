@@ -43,7 +43,8 @@ top plate on TopMetal1 up to the i2 shift's gate tap. The ports are unchanged.
 CS slows g2 and i2, so I4 now lags I2 by more, and GM_V's CL, which gives I2' the same lag, had to
 grow with it. A larger CL holds the step bench's in-range y step but lengthens the tail of I2' when I2
 goes to zero, which the overrange bench's y step from +2FS to -2FS at x = -FS shows as a dip of the
-wrong sign. CL was set to 3.2 pF (46.2 um square) between the two; section 4 gives the sweep.
+wrong sign. CL was set to 2.8 pF (43.2 um square), below the overrange cliff at typ; section 4 gives
+the sweep.
 
 The core bench moved to Gear integration: the extracted core with CS stopped at the start of a step
 transient ("timestep too small") under the trapezoidal rule at typ and slow_cold (run /work/runs/s3/so).
@@ -75,6 +76,7 @@ is the worst event, otherwise the bench's worst, which is then an x event). Run 
 | base | 29.4 / 0.01 | not run | 28.8 (x event) | 31.3 (x event) |
 | CS, CL 1.4 pF | 0.02 / 43.8 (y down: 17.0 against) | not run | 23.2 (x event) | 25.8 (x event) |
 | CS, CL 2.5 pF | 0.04 / 11.5 | 0.001 / 12.4 | 23.3 (x event) | 25.8 (x event) |
+| CS, CL 2.8 pF (kept) | 0.05 / 6.3 | 0.001 / 6.8 | 23.3 (x event) | 25.7 (x event) |
 | CS, CL 3.2 pF | 0.05 / 3.1 | 0.002 / 2.9 | 23.2 (x event) | 91.3 (y event) |
 | CS, CL 4 pF | 0.07 / 1.8 | 0.003 / 1.6 | 75.0 (y event) | not run |
 
@@ -84,12 +86,21 @@ settling at fast_hot and 6.4 us at typ), which are the mirror's and did not move
 is 3.2 to 3.3 us at fast_hot and 6.38 to 6.40 us at typ in every build, the base included (the same
 return, y from -2FS to -50 % FS at x = +FS).
 
+At slow_cold with CL 2.8 pF (runs ch/cl28_step_sc, ch/cl28_ov_sc, base ch/base_ov_sc): the y step at
+x = -FS goes 7.1 % FS against the step (overshoot 0.001 % FS); overrange_sign reads 18.7 % FS (x
+event; base 24.4); overrange recovery reads 1e6 us in both builds (the return from y = -2FS to -50 %
+FS at x = +FS never settles within its 10 us), and the return from y = -2FS to -50 % FS at x = -FS
+takes 4.73 us against 2.97 us in the base, because M2 now turns on from zero against CS as well.
+
 The y event of the overrange bench is a dip: out crosses to the new sign 0.25 us after the edge, then
 I4 turns off faster than I2', whose cascode source keeps discharging CL, and out returns to the old
 sign by 75 % FS (CL 4 pF, fast_hot, waveform in /work/runs/s3/ovw) and 91 % FS (CL 3.2 pF, typ,
 /work/runs/s3/ovw_typ). The lag that CL gives follows a different law from the core's when the current
-goes to zero, so no single CL holds both benches at every corner: at typ the step needs more than
-2.5 pF and the overrange less than 3.2 pF.
+goes to zero, so no single CL holds both benches at every corner: at typ the step's 5 % FS row needs
+more than 2.8 pF and the overrange less than 3.2 pF, and the overrange figure jumps from 26 to 91 % FS
+across that gap. CL is kept at 2.8 pF, below the jump. The cost is the step_against row, met at
+0.014 % FS before (fast_hot, base) and now missed at 6.3 % FS (fast_hot) and 6.8 % FS (typ), while the
+same y step's overshoot falls from 29.4 % FS to 0.05 % FS.
 
 Loops bench at fast_hot (CS, CL 4 pF, run ch/cs_loops_ff): pm_s3 64.1 deg (67.1 deg recorded for the op copy alone, in the
 channel), pm_min 64.1 deg. Ac bench at slow_cold (CS, CL 1.4 pF, run ch/cs_ac_sc): bw_v 861 kHz, bw_i
@@ -135,6 +146,7 @@ own gates, which are large (40 units of 30u/0.5u each for M2 and M4) because of 
 
 ## 6. Not yet run
 
-With CS and CL at 4 pF: the step bench and the loops bench at typ and slow_cold, overrange at typ and
-slow_cold, ac at fast_hot and typ, idd, zero, wake and the thd benches. The 10 kHz THD from y passes
-the new, larger lag of g2 and i2 (now near the output nodes' pole) and has not been read.
+With CS and CL at 2.8 pF: the loops bench at typ (fast_hot was run with CL 4 pF, which does not enter
+the s3 loop), the ac bench at fast_hot, idd, zero, drift, grid, ripple, wake and the thd benches. The
+10 kHz THD from y passes the new, larger lag of g2 and i2 and has not been read. CS and CL carry no
+current, so the supply current is not expected to move, but idd was not run.
