@@ -104,7 +104,12 @@ same y step's overshoot falls from 29.4 % FS to 0.05 % FS.
 
 Ac bench at typ (CS, CL 2.8 pF, run ch/cl28_ac_typ): bw_v 556 kHz (the base was not rerun on this
 bench), bw_i 974 kHz, peaking from y at most 0.03 dB; ac_peaking 5.02 dB is from x (the mirror).
-Loops bench at slow_cold (CS, CL 2.8 pF, run ch/cl28_loops_sc): pm_s3 73.2 deg, pm_min 68.6 deg.
+Idd bench at typ (CS, CL 2.8 pF, run ch/cl28_idd_typ): 52.1 uA at its worst point, 50.5 uA at zero
+input.
+Ac bench at fast_hot (CS, CL 2.8 pF, run ch/cl28_ac_ff): bw_v 713 kHz, bw_i 1097 kHz, peaking from y
+at most 0.02 dB; ac_peaking 4.66 dB is from x.
+Loops bench at slow_cold and typ (CS, CL 2.8 pF, runs ch/cl28_loops_sc, ch/cl28_loops_typ): pm_s3 73.2
+and 69.5 deg, pm_min 68.6 and 69.2 deg.
 Loops bench at fast_hot (CS, CL 4 pF, run ch/cs_loops_ff): pm_s3 64.1 deg (67.1 deg recorded for the op copy alone, in the
 channel), pm_min 64.1 deg. Ac bench at slow_cold (CS, CL 1.4 pF, run ch/cs_ac_sc): bw_v 861 kHz, bw_i
 831 kHz, peaking from y at most 0.46 dB; ac_peaking 5.05 dB is from x (the mirror).
@@ -150,6 +155,5 @@ own gates, which are large (40 units of 30u/0.5u each for M2 and M4) because of 
 ## 6. Not yet run
 
 With CS and CL at 2.8 pF: the loops bench at fast_hot (run with CL 4 pF, which does not enter the s3
-loop), idd, zero, drift, grid, ripple, wake and the thd benches. The
-10 kHz THD from y passes the new, larger lag of g2 and i2 and has not been read. CS and CL carry no
-current, so the supply current is not expected to move, but idd was not run.
+loop), zero, drift, grid, ripple, wake, the thd bench and the 10 kHz transient THD (make
+thd-transient). The 10 kHz THD from y passes the new, larger lag of g2 and i2 and has not been read.
