@@ -102,17 +102,21 @@ across that gap. CL is kept at 2.8 pF, below the jump. The cost is the step_agai
 0.014 % FS before (fast_hot, base) and now missed at 6.3 % FS (fast_hot) and 6.8 % FS (typ), while the
 same y step's overshoot falls from 29.4 % FS to 0.05 % FS.
 
-Ac bench at typ (CS, CL 2.8 pF, run ch/cl28_ac_typ): bw_v 556 kHz (the base was not rerun on this
-bench), bw_i 974 kHz, peaking from y at most 0.03 dB; ac_peaking 5.02 dB is from x (the mirror).
-Idd bench at typ (CS, CL 2.8 pF, run ch/cl28_idd_typ): 52.1 uA at its worst point, 50.5 uA at zero
-input.
-Ac bench at fast_hot (CS, CL 2.8 pF, run ch/cl28_ac_ff): bw_v 713 kHz, bw_i 1097 kHz, peaking from y
-at most 0.02 dB; ac_peaking 4.66 dB is from x.
-Loops bench at slow_cold and typ (CS, CL 2.8 pF, runs ch/cl28_loops_sc, ch/cl28_loops_typ): pm_s3 73.2
-and 69.5 deg, pm_min 68.6 and 69.2 deg.
-Loops bench at fast_hot (CS, CL 4 pF, run ch/cs_loops_ff): pm_s3 64.1 deg (67.1 deg recorded for the op copy alone, in the
-channel), pm_min 64.1 deg. Ac bench at slow_cold (CS, CL 1.4 pF, run ch/cs_ac_sc): bw_v 861 kHz, bw_i
-831 kHz, peaking from y at most 0.46 dB; ac_peaking 5.05 dB is from x (the mirror).
+The other channel rows read with CS and CL at 2.8 pF are given in the table below (run folders
+ch/cl28_ac_typ, ch/cl28_ac_ff, ch/cl28_loops_typ, ch/cl28_loops_sc, ch/cl28_loops_ff, ch/cl28_idd_typ).
+Peaking from x (4.7 to 5.0 dB) is the mirror's and fails ac_peaking as before. The only ac run at
+slow_cold had CL at 1.4 pF (ch/cs_ac_sc): bw_v 861 kHz, bw_i 831 kHz, peaking from y 0.46 dB.
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| bw_v (kHz), limit 200 | 556 | not run | 713 |
+| bw_i (kHz), limit 200 | 974 | not run | 1097 |
+| largest peaking from y (dB) | 0.03 | not run | 0.02 |
+| pm_s3 (deg) | 69.5 | 73.2 | 64.1 |
+| pm_min (deg), limit 45 | 69.2 | 68.6 | 64.1 |
+| supply current, worst point / zero input (uA), limit 80 | 52.1 / 50.5 | not run | not run |
+
+pm_s3 at fast_hot in the channel was recorded as 67.1 deg for the op copy alone.
 
 ## 5. Attempts toward 0.03 I0
 
@@ -154,6 +158,5 @@ own gates, which are large (40 units of 30u/0.5u each for M2 and M4) because of 
 
 ## 6. Not yet run
 
-With CS and CL at 2.8 pF: the loops bench at fast_hot (run with CL 4 pF, which does not enter the s3
-loop), zero, drift, grid, ripple, wake, the thd bench and the 10 kHz transient THD (make
-thd-transient). The 10 kHz THD from y passes the new, larger lag of g2 and i2 and has not been read.
+With CS and CL at 2.8 pF: zero, drift, grid, ripple, wake, the thd bench, the 10 kHz transient THD
+(make thd-transient), ac at slow_cold and idd at slow_cold and fast_hot. The 10 kHz THD from y passes the new, larger lag of g2 and i2 and has not been read.
