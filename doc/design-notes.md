@@ -268,3 +268,643 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   at y = +FS (typ) from the lags at 0.36 I0, while the channel drove out to the rail: the mirror's gate,
   charged by a share of I6, slews on a full-scale step and its small-signal lag does not hold. The budget
   bounds the driven mirror's lag, and the step bench judges the large signal.
+
+### The subtraction mirror's gate drive
+
+These notes cover the rw_mirror rework that gives the pair's gate a drive with a bias of its own. Each
+entry gives what failed, its cause and the fix or figure. Block figures come from
+`scripts/run_block.sh benches/blocks/DECK.sp CORNER` on the cell of commit 040780c; channel figures from
+`signoff sim signoff/rhowatt.toml BENCH --corner CORNER` with the drawn mirror extracted.
+
+#### 1. The design as built
+
+A keep-alive current of I0/2 (MKA, cascoded by MKAC on vbpc) flows from vdd into in, and an equal
+source (MKB, MKBC) feeds out, so the sink at out still carries I6 alone. The pair, MP and MS therefore
+never carry less than I0/2, and the gate drive (MP sourcing into gd, MS sinking from it) keeps a bias
+of its own when I6 is small or zero. r is set by its own follower MNF (drain on vdd, 0.1 I0 from vbn
+through MSR), so no current of MNF leaves in and the former return copy MB3 is gone. MS and MB2 are
+20u/21u. MCC and MD are kept as before.
+
+The table gives the block figures, all with out at 0.58 V (ratio, headroom) or held at 0.6 V (step),
+and 0.3 pF on in for the core output's drain and route in the step bench.
+
+| figure | typ | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| ratio error over 0.2 to 1.8 I0 (%), extracted | 0.035 worst of all corners and crossings | | | `signoff run signoff/rw_mirror.toml`, run folder mirror/so |
+| least headroom of the signal path (mV), extracted | 121 worst of all corners and crossings | | | same run |
+| keep-alive sources' headroom (mV) | 143 | 173 | 79 | rw_mirror_low.sp, printed apart |
+| step 0 to 1.8 I0, output within 1 % (us) | 0.62 | 0.68 | 0.55 | rw_mirror_step.sp |
+| step 1.8 I0 to 0, output within 1 % (us) | 4.75 | 5.57 | 3.88 | rw_mirror_step.sp |
+| the cell before, same bench, rise / fall (us) | 3.23 / >10 | 4.65 / >10 | 2.11 / >10 | its output still held 0.010 to 0.013 I0 after 10 us |
+| pair gm/Id at I0 / 1.8 I0 (1/V) | 18.8 / 16.0 | 21.1 / 18.1 | 15.1 / 12.8 | rw_mirror_gmid.sp |
+
+The keep-alive adds I0 of supply current (two sources of I0/2), and MNF adds 0.1 I0.
+
+#### 2. The channel with the drawn mirror
+
+Every run below is `signoff sim signoff/rhowatt.toml BENCH --corner CORNER` on commit 040780c with the
+drawn core and mirror extracted, run folders under run folder mirror (ch_BENCH_CORNER).
+
+| figure | now | the cell before | run |
+|---|---|---|---|
+| overrange wrong sign, typ (% FS, limit 5) | 8.78 | 17.7 | overrange, typ (ch_overrange_typ2) |
+| overrange recovery, typ (us, limit 5) | 2.37 | 4.13 | same run |
+| overrange wrong sign / recovery, fast_hot | 10.0 % FS / 1.98 us | 10.7 % FS | overrange, fast_hot |
+| overrange wrong sign / recovery, slow_cold | 0 % FS / 2.61 us | 0 % FS / 4.97 us | overrange, slow_cold |
+| supply ripple stretch, typ (% FS, limit 0.5) | 12.1 | 13.2 | ripple, typ |
+| wake rows, typ | all met (pd current 0.0016 uA, start-up 4.8 us) | | wake, typ |
+| supply current, typ (uA, limit 80) | 52.6 (51.5 at zero input) | 51.5 at zero input | idd, typ |
+| model agreement / on the edges, typ (% FS) | 0.036 / 0.068 | | model, typ (the mirror characterised through model/mirror.sp) |
+| mirror loop at x = +FS / -FS / -2FS (deg), typ | 83.3 / 84.1 / 84.2 | read at one point only | loops, typ (ch_loops_typ2) |
+| same, slow_cold | 82.8 / 83.7 / 83.8 | | loops, slow_cold |
+| same, fast_hot | 83.9 / 84.5 / 84.5 | | loops, fast_hot |
+| stability_all, typ / slow_cold / fast_hot (deg) | 69.2 / 68.6 / 61.9 | | loops (the GM and TIA loops set it) |
+| bw_i / bw_v, typ (kHz, limit 200) | 825 / 438 | 945 / 460 | ac, typ |
+| nonlinearity / gain error, typ | 0.125 % FS / -0.10 % | 0.124 % FS | grid, typ |
+
+The wrong sign halves but stays over its 5 % FS limit at typ. The current bandwidth falls by 13 %, so
+part of the margin of bandwidth_current pays for the keep-alive drive; both bandwidth rows keep more
+than twice their limit at typ.
+
+#### 3. Inversion level of the pair
+
+rw_mirror_gmid.sp sweeps one device of the pair's geometry (64u/10.5u, drain at xa's 0.33 V) and reads
+gm/Id where it carries k*I0. At k = 0.2 / 0.5 / 1 / 1.5 / 1.8 / 2 it reads 25.0 / 21.8 / 18.8 / 16.9 /
+16.0 / 15.5 at typ, 27.8 / 24.4 / 21.1 / 19.0 / 18.1 / 17.5 at slow_cold and 20.4 / 17.6 / 15.1 /
+13.5 / 12.8 / 12.4 at fast_hot. The pair is in moderate inversion. In the mirror it carries about 87 %
+of I6 plus I0/2.
+
+Headroom at out = 0.58 V, 1.8 I0, fast_hot: xb sits at 0.33 V, so MB has 330 mV of VDS and MCB 250 mV,
+and the rows ask for VDSAT + 100 mV on each. The extracted run reads 166 mV of margin on MB and 121 mV
+on MCB. A pair in strong inversion at I0 (overdrive near 0.2 V, so about 0.27 V at 1.8 I0) needs about
+0.37 V on MB and as much again on MCB, about 0.6 V against the 0.58 V that out leaves, before any
+margin. The pair stays as strongly inverted as the rows allow.
+
+#### 4. Failures and attempts
+
+- **A unity class-AB buffer from MS's node to the pair oscillated.** A PMOS follower into an NMOS
+  flipped-voltage follower with a parallel follower (about 3.5 I0) drove g from the MS/MP node.
+  The mirror's loop read -3.5 deg at 0.2 I0 and -32 deg at 1.8 I0 (typ, block loop bench with 0.3 pF
+  on in). Cause: the split between MS and the pair gives the loop a gain of W(MA)/W(MS), about 6.4,
+  and once the pair's 6 pF leaves MS's node, the poles at in (gm of MP over C(in)) and at MS's node
+  are close together. A dominant pole that restores the margin puts about 2 x 6.4 x C(in), 4 pF, back
+  on that node, which is the cell as it was. Not taken.
+- **Keep-alive alone.** I0/2 into in and out (first without cascodes) moved the step's rise from 2 to
+  0.5 us, and the mirror loop read 59 to 62 deg. Without cascodes MKA and MKB left a ratio error of
+  0.11 to 0.15 % at 0.2 I0 (different VDS at in and out). Fix: MKAC and MKBC on vbpc.
+- **A pull-down on a collapse of xa latched, then overshot.** A PMOS MZ compared xa with a replica of
+  in's level (a PMOS follower from r) and drove a 16x NMOS mirror (MKD) on gd. The first version held
+  g at zero for good, because r followed g through MSR (its gate on gd) and MD clamped in to gd.
+  Fix: r's sink from vbn, MNF's drain on vdd, MD left out. The block fall then took 1.1 to 1.6 us,
+  but the pull-down ran on until in had recharged and drove the output 0.4 I0 past zero. In the
+  channel the overrange bench read 24.6 % FS at typ (19.0 % FS with MKD at a quarter), against
+  11.2 % FS without it. Removed.
+- **Ratio error with the keep-alive.** MS at gd and MB2 at out see different VDS, and the keep-alive
+  raises their current: 0.046 % at slow_cold and 0.054 % at fast_hot at 0.2 I0 with 10u/10.5u (limit
+  0.05). Cascoding MS and MB2 with their gates on in fixed the ratio (0.046 % worst) but left MS's
+  cascode 13 to 46 mV of headroom at 0.2 I0, fast_hot, where g is only 0.46 V. Halving MS's share
+  dropped the loop margin to 47 deg. Fix: MS and MB2 at 20u/21u, 0.035 % worst. This costs fall time,
+  because gd carries more gate.
+- **MCC and MD.** With the keep-alive drive and no pull-down, the overrange bench read 11.2 % FS
+  without MCC and MD and 8.3 % FS with them (edits of the extracted mirror in copies of the typ deck).
+  Kept.
+- **The step from 1.8 I0 to zero takes 3.9 to 5.6 us, not 0.2 us.** Cause: the gate must fall from
+  VGS at 2.3 I0 to VGS at 0.5 I0, and only MS's share of the mirror current discharges its 6 pF. A
+  faster small-signal loop is bounded by in's pole (gm of MP over C(in)): MP carries 13 % of the
+  current, so extra drive on g runs out of phase margin. The rise meets about 0.6 us. The row-level
+  target stays open.
+
+#### 5. Layout
+
+layout/rw_mirror.py places MA and MB as dummy A B B A dummy, MS and MB2 as MS MB2 MB2 MS in the top
+row, and the cascodes, MP, MCC, MD, the keep-alive sources and r's follower in the middle row. Each PMOS
+has a well of its own with its tap, and a substrate ring encloses the cell with a tie line across it.
+`signoff run signoff/rw_mirror.toml` passes DRC, LVS and every row. `make rules` (layout/kit_rules.py)
+passes. The cell is 122.0 um by 68.5 um.
+
+### s3 on a y step and the output through the wakes
+
+Entries in the form of doc/design-notes.md (what failed, its cause, its fix), for the core's s3 node on a
+step of y and for the output during start-up. Figures name the bench, the corner and the run that made
+them. "Schematic" is scripts/run_block.sh on build/spice/rw_core.spice; "extracted" is signoff on the
+drawn core.
+
+#### 1. s3 on a step of y
+
+##### 1.1 What failed
+
+The core bench now steps I2 from 0 to 2 I0 and back (0.1 us edges) with I1 at 0.2 I0 and at 1.8 I0 and
+prints the largest move of I6 from the value it settles to after each edge, in units of I0
+(core.i6_step_dev_i0). I6 = I1*I5/I3 does not depend on I2, so every move is an error. Before the
+change (schematic, project at 36a20ab) it read:
+
+| corner | I1 = 0.2 I0, up / down | I1 = 1.8 I0, up / down | i6_step_dev_i0 | largest move of s3 (mV) |
+|---|---|---|---|---|
+| typ | 0.135 / 0.157 | 0.893 / 0.733 | 0.893 | 325 |
+| slow_cold | 0.124 / 0.185 | 0.785 / 0.718 | 0.785 | 398 |
+| fast_hot | 0.182 / 0.094 | 1.044 / 0.759 | 1.044 | 177 |
+
+In the channel the same event, y from +2FS to -2FS at x = -FS, was the worst overrange event at
+fast_hot (overrange_sign 10.7 % FS, signoff sim overrange --corner fast_hot at 36a20ab).
+
+##### 1.2 Cause
+
+The current that leaves s3 through M2 is I2, so the shunt MN carried 3 I0 - I2 and had to swing by 2 I0
+on the step. Its gate is d3, which moves only as fast as the s3 loop (about 1.3 MHz), so s3 rose or fell
+by tens of mV before the loop answered; g5 follows s3 through M5, and I6 moved with it. Two terms
+remain after a fix at s3 alone. The level shift ML carries I1 + I4 + I6, which doubles when I2 goes
+from 0 to 2 I0, so s1 moves by about 58 mV at fast_hot and s3 must follow it through the loop. And
+M2's current lags the sink while g2 slews (about 0.3 us from I2 = 0, where M2 is off), so a
+feed-forward current that arrives with the sink is early by that much. Attempts 4 and 5 below show that
+the second term is the larger.
+
+##### 1.3 Fix
+
+GM_V's op output, a cascoded copy of its inp-side shunt (I0 - i2 = 2 I0 - I2), was tied to vdd. It is
+now pulled from s3 (new core port s3), so the current that leaves s3 through M2 and the copy is 2 I0 at
+every y. The s3 source grows from 5 to 6 vbp units, so MN carries 2 I0 at every input, the current it
+carried at y = 0 before. The channel's supply current is unchanged at y = 0: the copy's I0 now reaches
+s3 through PS instead of straight from vdd. The layout gains the sixth PS unit and the s3 pin
+(layout/rw_core.py).
+
+After the change (core bench, extracted, signoff run signoff/rw_core.toml at 07814bf):
+
+| corner | I1 = 0.2 I0, up / down | I1 = 1.8 I0, up / down | i6_step_dev_i0 | s3 move (mV) | nl_pct | pm_s3_deg |
+|---|---|---|---|---|---|---|
+| typ | 0.158 / 0.058 | 0.510 / 0.276 | 0.510 | 59 | 0.152 | 83.1 |
+| slow_cold | 0.153 / 0.061 | 0.504 / 0.279 | 0.504 | 53 | 0.146 | 87.9 |
+| fast_hot | 0.133 / 0.055 | 0.460 / 0.280 | 0.460 | 71 | 0.131 | 74.9 |
+
+The budget of 0.03 I0 is not met: the figure halves at fast_hot but stays 15 times over. The channel
+figures are in section 1.5.
+
+##### 1.4 Attempts toward 0.03 I0
+
+Each was run on the schematic core at fast_hot with I1 = 1.8 I0 (the worse case), from a copy of the
+core bench's netlist edited by hand for each case (not kept in the project); up / down in I0.
+
+1. GM_V's op copy into s3, six PS units (the fix above): 0.475 / 0.303 (schematic).
+2. With 1, a capacitor between s1 and s3, so that s3 follows s1's move at once: 2 pF gave 0.522 / 0.256,
+   10 pF 0.453 / 0.165. s3's capacitance to the substrate and to g2 keeps the division far from 1.
+3. With 1, the s3 loop's CC at half and at a quarter of its area: 0.463 / 0.288 and 0.417 / 0.267. The
+   loop's second integrator (s3 itself) and the g2 and g5 poles, not CC alone, set its speed.
+4. A complementary translinear pair: M2c (diode on s3, its own level shift, sunk by the op copy) and M4c
+   (gate g2c, source s1, drain to vss through a cascode), 40 units each and 10 units each, so that ML
+   carries I1 + 2 I1 + I6 at every y: 0.385 / 0.300 and 0.431 / 0.182. s1 no longer moves at DC, but
+   M2c turns off fast while M2 turns on slowly, and both s1 and s3 see the dip of their sum.
+5. ML replaced by an ideal source that holds s1 (a diagnostic, not a design): 0.492 / 0.268. Holding s1
+   alone gains nothing, so what is left is the timing of M2's current against the copy's at s3.
+6. With 1, an ideal capacitor from g2 to s3, so that the charge the sink draws from g2 comes out of s3
+   at once: 1 pF gave 0.367 / 0.234, 2 pF 0.307 / 0.187, 4 pF 0.252 / 0.130. A drawn one would halve the
+   g2 pole at 2 pF and spend the y bandwidth and the 10 kHz THD margin, for less than half the error.
+
+What is left is the charge that the sink takes out of g2 and i2 while M2 turns on from zero current:
+it comes out of those nodes' capacitance to ground and to s1, not out of s3, so s3 receives it as an
+excess until M2 carries the sink's current, and the s3 loop then overshoots (d3 swings by 130 mV at
+fast_hot). Holding I6 within 0.03 I0 at I6 = 1.8 I0 asks s3 to track g1 within about 0.7 mV (1.7 % of
+I6, n*VT near 40 mV at fast_hot) through a 0.1 us edge, against a loop that crosses over near 1.3 MHz.
+Six recorded attempts leave the figure at 0.25 I0 or more; the row is proposed with the best figure of
+the design as built (0.460 I0 at fast_hot, extracted) as unmet.
+
+##### 1.5 The channel
+
+Overrange (signoff sim signoff/rhowatt.toml overrange, drawn core and mirror extracted). The second
+line is the core's change alone, with the wire estimate of section 1.6 applied to s3 only (25 fF); the
+third is the estimate's change alone on the core of 36a20ab.
+
+| build | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| 36a20ab | 17.7 % FS | 0 | 10.7 % FS (y step +2FS to -2FS at x = -FS) |
+| op copy into s3, wire rule of 36a20ab | not run | not run | 9.9 % FS (x step +FS to -FS at y = +50 % FS) |
+| wire rule of section 1.6, core of 36a20ab | 9.9 % FS | not run | 11.0 % FS |
+| op copy into s3 and the wire rule of 1.6 (07814bf) | 0 (recovery 4.04 us) | 0 (recovery 4.83 us) | 0 (recovery 3.22 us) |
+| the same with the TIA's start-up hold (section 2, 62a5c95) | 0 (recovery 4.03 us) | 0 (recovery 4.83 us) | 0 (recovery 3.21 us) |
+
+At fast_hot the y step is no longer the worst event once the copy feeds s3; what is left there is the
+x step, which rings through the mirror and moves by several % FS with small changes elsewhere (the
+pending row's own note). The last row meets the 5 % FS row at all three corners, but it holds only
+with both changes, and the mirror being rebuilt will move it again. Recovery at slow_cold (4.83 us
+against 5 us) is close to its row; it read 4.97 us at 36a20ab.
+
+Other channel figures with both changes (signoff sim, drawn core and mirror extracted; fast_hot loops
+at 07814bf, every other figure at 62a5c95 with the TIA's start-up hold, which is off once awake):
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| s3 loop margin, pm_s3_deg (deg) | 73.0 | 76.8 | 67.1 (66.2 at 36a20ab) |
+| least loop margin, pm_min_deg (deg) | 69.2 | 68.6 | 62.9 |
+| supply current, idd_ua (uA), limit 80 | 52.1 | not run | not run |
+| nonlinearity, nl_pct (% FS) | not run | not run | 0.112 |
+| gain error, gain_err_pct (%) | not run | not run | 0.77 |
+| nominal feedthrough, ft_pct (% FS) | -0.35 | -0.19 | not run |
+
+The bandwidth from y at slow_cold rose from 415 kHz to 1204 kHz (ac bench, slow_cold; 36a20ab
+against this design, bw_v_khz, x at +-80 % FS), with no peaking from y (largest gain above its
+low-frequency value 0.07 dB, against 0.32 dB at 36a20ab, read from the same decks). The y path's
+slowest lag was the s3 loop, which had to swing the shunt with every change of y; the x path is as
+before (778 kHz against 807 kHz, with its 4.8 dB of peaking from the mirror).
+
+The transistor channel's THD at 10 kHz follows. The table gives benches/thd_transient.py on the run
+folder of signoff sim signoff/rhowatt.toml thd --corner C (one settling and one recorded period), with
+b087a8b's figures (datasheet, section 10.4) in brackets, and the model's thd_voltage of the same thd
+run, all at 62a5c95.
+
+| THD at 10 kHz (%) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| transistors, sine on y, x at +FS / -FS | 0.110 / 0.699 (0.061 / 1.238) | 0.122 / 0.813 (0.061 / 1.487) | 0.109 / 0.589 (0.075 / 1.019) |
+| transistors, sine on x, y at +FS / -FS | 0.206 / 0.551 (0.205 / 0.555) | 0.217 / 0.639 (0.215 / 0.644) | 0.168 / 0.476 (0.167 / 0.478) |
+| model, thd_voltage (locked row, limit 1) | 0.677 | 0.802 | 0.557 |
+
+The y signal no longer passes through the s3 loop's lag, which moved with I2 over the sine. Every thd
+row was met in these runs.
+
+The supply current rises by about 0.6 I0 at the grid points with y = +80 %, where the op copy drew only
+0.36 I0 from vdd and now the sixth PS unit draws I0. The nominal feedthrough was read from the zero
+deck without its mismatch sections (the 30-sample run was not made: signoff runs its samples eight at
+a time); the shunt's current enters no ratio of the loops, so the mismatch figures are not expected to
+move.
+
+##### 1.6 The wire estimate counted a drawn cell's terminals twice
+
+With s3 a port of the core, scripts/wireload.py gave the net joining GM_V's op to s3 406 fF: 20 fF of
+route and 3 fF for each of the 128 device terminals on s3 inside the drawn core, whose extraction
+already carries that wiring. That capacitance slowed the s3 loop so much that the x step at y = +50 % FS
+rang to 41.9 % FS of wrong sign at fast_hot (overrange bench; 9.9 % FS with 25 fF there). Fix: on a
+net between blocks, a drawn cell's terminals count nothing. The other nets that reach the core or the
+mirror lose 3 to 27 fF each (i1, i2, i3 and i5 34-37 to 25 fF, n 49 to 37, o6 49 to 22, pdb 52 to 43,
+vbp 154 to 139); tests/test_wireload.py holds the rule on both a drawn and an undrawn case.
+
+#### 2. The output through the wakes
+
+##### 2.1 What failed
+
+After the pd release out rose to 2.93 V for about 0.3 us, and during the 10 us supply ramp to 2.03 V
+(wake bench, typ, with the core of section 1; 3.06 V and 2.0 V at 36a20ab). A stage that reads out sees
+its rail. The wake bench now prints out_max_v, the highest out through both wakes (0-199 us from the
+ramp and 300-600 us from the pd release), and out_max_supply_v and out_max_pd_v for each.
+
+##### 2.2 Cause
+
+Two things, one after the other. In pd, MSD held d1, the gate of the TIA's driver MD, at vss. When the
+bias came back, the 10 I0 load MP sourced into out before the first stage could lift d1, so out ran to
+the rail. Then the I0 start-up overshoots: its injectors pull vbp down until the detector sees I0, and
+I0 reaches 7 I0 (typ, 0.1 us after the pd release) and takes about 5 us to settle through the 2 pF on
+vbp. While every bias current is several times its value, the currents at N do not balance, n swings to
+2 V, and the first stage's mirror, at up to 7 times its tail current, pulls d1 down again. The
+excursions happen before and during the overshoot, so releasing a clamp when I0 first flows (the
+start-up detector's own signal) is too early: out then rose to 1.44 V (typ) on the release itself,
+with d1 still held at vss.
+
+##### 2.3 Fix
+
+The TIA holds its own output low until the bias has settled, and lets the loop bring it up from below:
+- rw_i0gen's live (the start-up detector's inverter, low while the injectors pull) is a new port; while
+  it is low MR2 charges the hold capacitor CT (40u x 40u MIM) to vdd.
+- MK1 and MK2 (0.45u/150u in series, gates on pdb, about 0.4 uA) empty CT once I0 flows; MR0 empties it
+  in pd, where MSO and MSD hold out and d1 at vss as before.
+- While hold is high, MPU (0.45u/4u, through the inverter MHP/MHN) lifts d1, so MD keeps out near vss,
+  and MAS shorts the first stage's mirror, so that no overshoot of the tail can pull d1 down. M2
+  conducting backwards limits d1 near 1.3 V.
+- MPU lets go at the inverter's threshold (hold near 1.5 V, about 8 us after I0 flows at typ); MAS lets
+  go later, as hold passes its threshold over about 2 us, and d1 falls to its operating point under the
+  loop while out rises.
+
+The first try pulled d1 to vdd with a PMOS in pd: M2, its gate on vref, then conducted from d1 into the
+tail and through the mirror, and the channel drew 299 uA in pd (wake, typ). The second held out and d1
+at vss until the timer ended (1.44 V at typ on the release). The third lifted d1 without shorting the
+mirror: the mirror at the overshoot outpulled MPU and out reached 2.0 and 2.34 V (typ).
+
+##### 2.4 Figures
+
+Wake bench (signoff sim signoff/rhowatt.toml wake at 62a5c95, drawn core and mirror extracted):
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| out_max_v (V), limit 1.05 | 0.887 | 0.920 | 0.799 |
+| out_max_supply_v / out_max_pd_v (V) | 0.887 / 0.887 | 0.920 / 0.920 | 0.798 / 0.799 |
+| startup_supply, vdd_us (us), limit 100 | 18.8 | 20.8 | 19.3 |
+| startup_pd, pd_us (us), limit 100 | 17.4 | 19.2 | 18.1 |
+| wake_final_value (% FS) | -0.32 | -0.25 | -0.31 |
+| startup_residual (% of I0) | 3.6e-7 | 1.1e-8 | 5.0e-5 |
+| pd_supply_current (uA) | 0.0016 | 0.0006 | 0.0050 |
+| pd_output (mV) | 0.0004 | 0.0001 | 0.0013 |
+
+Two crossings of the ranges were run the same way (signoff sim ... wake --corner fast_hot --at vdd=3.0,
+and --corner slow_cold --at temp=85): out_max_v 0.792 V and 0.814 V, start-up 21.7 / 20.2 us and
+28.0 / 27.5 us (supply ramp / pd release), every wake row met. The others (ff at 0 C and 3.6 V, the
+passives against the transistors) were not run.
+
+The highest out is now the release itself: d1 comes down from the hold a little past its operating
+point and out overshoots its final 0.79 V by 95 mV at typ. The start-up times grow by the hold, from
+5.7-6.9 us and 11.9-13.8 us to 17-21 us, well inside their 100 us rows. The channel draws about 7 uA
+more on average over the first 20 us of a wake (MPU and MAS against the first stage), nothing in pd
+and nothing once awake.
+
+### CS: the charge of i2 on a y step
+
+Entries in the form of doc/design-notes.md (what failed, its cause, its fix) for the core's I6 on a step
+of I2. "Schematic" is scripts/run_block.sh on build/spice/rw_core.spice; "extracted" is
+`signoff run signoff/rw_core.toml` on the drawn core. Every core figure is the core bench's
+i6_step_dev_i0 (largest move of I6 from its settled value after a 2 I0 step of I2, 0.1 us edges, in I0)
+unless named otherwise. The design review's budget is 0.03 I0 at fast_hot.
+
+#### 1. What failed
+
+With GM_V's op copy pulled from s3 (six PS units, the shunt at 2 I0 at every y), the core bench read
+0.460 / 0.510 / 0.504 I0 at fast_hot / typ / slow_cold (extracted, project at 07814bf). In the channel
+the step bench's y step from +80 % to -80 % FS and back at x = -FS overshot by 29.4 % FS at fast_hot
+(run run folder s3/ch/base_step_ff, project at 8205b41), most of it the dip of I6.
+
+#### 2. Cause
+
+The waveforms of the schematic core at fast_hot, I1 = 1.8 I0, I2 stepped from 0 to 2 I0 (run folder
+run folder s3/tr_base_fast_hot), show two phases:
+
+1. For the first 0.14 us the copy has already fallen by 2 I0 while M2 is still off: the sink takes its
+   current out of the capacitance of i2 (which moves 0.74 V from I2 = 0) and of g2 (0.35 V). s3 rises
+   by 16 mV and s1 falls by 15 mV (M4's gate charge comes from s1), so s3 - g1 rises by 15.5 mV, g5
+   follows through M5 and I6 dips by 0.47 I0.
+2. The s3 loop has by then charged d3, so when M2 and M4 turn on it pulls s3 down past its place while
+   s1 falls a further 40 mV (ML carries the new I4). s3 - g1 ends 12.5 mV low and I6 overshoots by
+   0.47 I0.
+
+The second phase is the loop's answer to the first, so the charge of i2 and g2 is the thing to move. A
+step that starts from I2 = 0.36 I0, where M2 is on, still reads 0.37 I0 (run tr_ka36_fast_hot), so the
+turn-on of M2 from zero is not the main part.
+
+Holding I6 within 0.03 I0 at I6 = 1.8 I0 asks s3 - g1 and s1 - g5 to stay within about 0.7 mV through
+the edge.
+
+#### 3. Fix
+
+CS, a 2 pF MIM (36.5 um square) from i2 to s3, was added in rw_core. The charge that the sink draws out
+of i2 now comes from s3, as the copy's change does, so s3 sees far less of the mismatch between the
+copy and M2's current. CS sits over the s3 well, its bottom plate on Metal5 to the s3 vertical and its
+top plate on TopMetal1 up to the i2 shift's gate tap. The ports are unchanged.
+
+CS slows g2 and i2, so I4 now lags I2 by more, and GM_V's CL, which gives I2' the same lag, had to
+grow with it. A larger CL holds the step bench's in-range y step but lengthens the tail of I2' when I2
+goes to zero, which the overrange bench's y step from +2FS to -2FS at x = -FS shows as a dip of the
+wrong sign. CL was set to 2.8 pF (43.2 um square), below the overrange cliff at typ; section 4 gives
+the sweep.
+
+The core bench moved to Gear integration: the extracted core with CS stopped at the start of a step
+transient ("timestep too small") under the trapezoidal rule at typ and slow_cold (run run folder s3/so).
+Gear at typ reads 0.0563 I0 at I1 = 0.2 I0 against 0.0564 I0 under the trapezoidal rule, and nl_pct
+0.151726 against 0.151736.
+
+#### 4. Figures
+
+Core bench, extracted, after the fix (signoff run signoff/rw_core.toml, run run folder s3/so2), with
+the extracted figures before it (07814bf, from section 1):
+
+| corner | i6_step_dev_i0 before | after | I1 = 0.2 I0 up / down | I1 = 1.8 I0 up / down | bw_y (kHz) before / after | pm_s3 (deg) before / after | nl_pct |
+|---|---|---|---|---|---|---|---|
+| typ | 0.510 | 0.204 | 0.056 / 0.025 | 0.204 / 0.135 | 446 / 233 | 83.1 / 80.0 | 0.152 |
+| slow_cold | 0.504 | 0.183 | 0.050 / 0.024 | 0.183 / 0.127 | 387 / 185 | 87.9 / 84.8 | 0.146 |
+| fast_hot | 0.460 | 0.226 | 0.066 / 0.027 | 0.226 / 0.150 | 526 / 303 | 74.9 / 72.1 | 0.131 |
+
+The same run passes DRC and LVS; `make rules` passes. The core's supply current is unchanged (13.73 uA
+at fast_hot). The budget of 0.03 I0 is not met: the figure falls by 2.0 to 2.8 times and stays 6 to 7.5
+times over.
+
+CS and CL against the step and overrange benches (signoff sim on the drawn core, % FS; the step
+figures are the y steps' own, the overrange figure is the y step from +2FS to -2FS at x = -FS where it
+is the worst event, otherwise the bench's worst, which is then an x event). Run folders are under
+run folder s3/ch; "base" is 8205b41.
+
+| build | step, y up at x = -FS: overshoot / against, fast_hot | same, typ | overrange_sign fast_hot | overrange_sign typ |
+|---|---|---|---|---|
+| base | 29.4 / 0.01 | not run | 28.8 (x event) | 31.3 (x event) |
+| CS, CL 1.4 pF | 0.02 / 43.8 (y down: 17.0 against) | not run | 23.2 (x event) | 25.8 (x event) |
+| CS, CL 2.5 pF | 0.04 / 11.5 | 0.001 / 12.4 | 23.3 (x event) | 25.8 (x event) |
+| CS, CL 2.8 pF (kept) | 0.05 / 6.3 | 0.001 / 6.8 | 23.3 (x event) | 25.7 (x event) |
+| CS, CL 3.2 pF | 0.05 / 3.1 | 0.002 / 2.9 | 23.2 (x event) | 91.3 (y event) |
+| CS, CL 4 pF | 0.07 / 1.8 | 0.003 / 1.6 | 75.0 (y event) | not run |
+
+Every other y step of the step bench stays within 1.5 % FS overshoot and 1.1 % FS against in these
+runs. The step rows still fail on the x steps (108 to 111 % FS overshoot at x down with y = +FS, 4.5 us
+settling at fast_hot and 6.4 us at typ), which are the mirror's and did not move. Overrange recovery
+is 3.2 to 3.3 us at fast_hot and 6.38 to 6.40 us at typ in every build, the base included (the same
+return, y from -2FS to -50 % FS at x = +FS).
+
+At slow_cold with CL 2.8 pF (runs ch/cl28_step_sc, ch/cl28_ov_sc, base ch/base_ov_sc): the y step at
+x = -FS goes 7.1 % FS against the step (overshoot 0.001 % FS); overrange_sign reads 18.7 % FS (x
+event; base 24.4); overrange recovery reads 1e6 us in both builds (the return from y = -2FS to -50 %
+FS at x = +FS never settles within its 10 us), and the return from y = -2FS to -50 % FS at x = -FS
+takes 4.73 us against 2.97 us in the base, because M2 now turns on from zero against CS as well.
+
+The y event of the overrange bench is a dip: out crosses to the new sign 0.25 us after the edge, then
+I4 turns off faster than I2', whose cascode source keeps discharging CL, and out returns to the old
+sign by 75 % FS (CL 4 pF, fast_hot, waveform in run folder s3/ovw) and 91 % FS (CL 3.2 pF, typ,
+run folder s3/ovw_typ). The lag that CL gives follows a different law from the core's when the current
+goes to zero, so no single CL holds both benches at every corner: at typ the step's 5 % FS row needs
+more than 2.8 pF and the overrange less than 3.2 pF, and the overrange figure jumps from 26 to 91 % FS
+across that gap. CL is kept at 2.8 pF, below the jump. The cost is the step_against row, met at
+0.014 % FS before (fast_hot, base) and now missed at 6.3 % FS (fast_hot) and 6.8 % FS (typ), while the
+same y step's overshoot falls from 29.4 % FS to 0.05 % FS.
+
+The other channel rows read with CS and CL at 2.8 pF are given in the table below (run folders
+ch/cl28_ac_typ, ch/cl28_ac_ff, ch/cl28_loops_typ, ch/cl28_loops_sc, ch/cl28_loops_ff, ch/cl28_idd_typ).
+Peaking from x (4.7 to 5.0 dB) is the mirror's and fails ac_peaking as before. The only ac run at
+slow_cold had CL at 1.4 pF (ch/cs_ac_sc): bw_v 861 kHz, bw_i 831 kHz, peaking from y 0.46 dB.
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| bw_v (kHz), limit 200 | 556 | not run | 713 |
+| bw_i (kHz), limit 200 | 974 | not run | 1097 |
+| largest peaking from y (dB) | 0.03 | not run | 0.02 |
+| pm_s3 (deg) | 69.5 | 73.2 | 64.1 |
+| pm_min (deg), limit 45 | 69.2 | 68.6 | 64.1 |
+| supply current, worst point / zero input (uA), limit 80 | 52.1 / 50.5 | not run | not run |
+
+pm_s3 at fast_hot in the channel was recorded as 67.1 deg for the op copy alone.
+
+#### 5. Attempts toward 0.03 I0
+
+Each was run on the schematic core at fast_hot with ideal elements added to a copy of the core bench
+(run folder s3, decks in decks/), I1 = 1.8 I0 up / down in I0, with the core bench's bw_y and
+pm_s3. The schematic core before any of them reads 0.474 / 0.303, bw_y 441 kHz, pm_s3 66.4 deg.
+
+| attempt | up / down | bw_y (kHz) | pm_s3 (deg) |
+|---|---|---|---|
+| 2 pF g2 to s3 | 0.307 / 0.187 | 290 | 62.7 |
+| 1 pF i2 to s3 | 0.329 / 0.215 | 344 | 64.6 |
+| 2 pF i2 to s3 | 0.230 / 0.173 | 267 | 64.1 |
+| 3 pF i2 to s3 | 0.164 / 0.145 | 214 | 63.9 |
+| 1 pF g2 to s3 and 2 pF i2 to s3 | 0.182 / 0.152 | 234 | 62.8 |
+| 2 pF g2 to s3 and 1 pF i2 to s3 | 0.191 / 0.159 | 247 | 62.0 |
+| 4 pF g2 to s3 and 2 pF i2 to s3 | 0.095 / 0.111 | 170 | 60.7 |
+| 2 pF g2 and 1 pF i2 to s3, 5 pF s1 to s3 | 0.238 / 0.125 | 247 | 33.7 |
+| copy through 300 k and 0.5 pF to vss (a lag on the copy) | 0.272 / 0.402 | 604 | 62.7 |
+| 0.01 I0 kept in I2 at its low end (M2 never off) | 0.449 / 0.294 | 441 | 66.4 |
+| 0.03 I0 kept in I2 | 0.433 / 0.276 | 441 | 66.4 |
+| 2 pF g5 to s1 (g5 follows s1's fast moves) | 0.355 / 0.197 | 455, bw_x 1066 against 1478 | 62.7 |
+| 3 pF g1 to g5 (g5 follows g1) | 0.389 / 0.223 | 421, bw_x 1051 | 64.9 |
+| 10 pF g1 to g5 | 0.347 / 0.191 | 410, bw_x 936 | 73.7 |
+| replica of M2 (10 units) returned into s3 by an NMOS 1:1 and a PMOS 1:5 mirror, the copy replaced by 2 I0 | 1.409 / 0.614 | 1086 | 62.4 |
+
+Capacitance from i2 or g2 to s3 is the only route that moved the figure by more than a third, and it
+spends the y bandwidth at a steady rate: over these points the figure falls roughly as bw_y to the
+power 1.5, so 0.03 I0 would need a core bw_y near 70 kHz. A lag on the copy is linear in the step while
+the charge of g2 and i2 follows the log of the current ratio, so it helps one edge and hurts the other.
+Keeping M2 on removes only the turn-on from zero, which is the smaller part. Giving g5 a fast path to
+s1 or g1 leaves M3's own error and slows g1 and the x path. The M2 replica's return mirror adds its
+own lag and a second path into s3, and it rang.
+
+A copy that follows M2's source current exactly (an ideal diagnostic, the source current of M2 measured
+inside a copy of the core and returned into s3) does not help either: I6 then rises by 0.90 I0, because
+the charge of M2's gate to its well still comes from s3 and M4's gate charge pulls s1 down by 40 mV
+while g2 slews (run tr_ffperfect_fast_hot). What is left after CS is the charge on the loop devices'
+own gates, which are large (40 units of 30u/0.5u each for M2 and M4) because of matching.
+
+#### 6. Not yet run
+
+With CS and CL at 2.8 pF: zero, drift, grid, ripple, wake, the thd bench, the 10 kHz transient THD
+(make thd-transient), ac at slow_cold and idd at slow_cold and fast_hot. The 10 kHz THD from y passes the new, larger lag of g2 and i2 and has not been read.
+
+### The step, same-sign overrange and peaking benches
+
+These benches measure the dynamics of the subtraction on the drawn channel: full-scale steps inside the
+range, returns from overrange to the same sign, and gain peaking at the grid corners. The figures below
+come from the channel at commit 7d6723c (the ac bench at f96121d, which changes only its header
+comment) with the core and the mirror extracted, as `signoff sim` runs them. They fail their rows, as
+the architecture's analysis of the mirror's lag and of s3 predicts.
+
+#### 1. Step bench
+
+benches/step.sp steps either input by 1.6 FS (from +80 % FS to -80 % FS and back, edges of 0.1 us) with
+the other input at +FS and at -FS, one transient of 120 us with a fixed schedule. The y steps start at
+-80 % FS, so that only the held input changes sign between cases (30 us and 90 us) or both inputs move
+by 20 % FS (60 us). The schedule is given in the following table.
+
+| edge (us) | x | y | step |
+|---|---|---|---|
+| 10 | +80 % to -80 % | +FS | x_down_yp |
+| 20 | -80 % to +80 % | +FS | x_up_yp |
+| 40 | +80 % to -80 % | -FS | x_down_yn |
+| 50 | -80 % to +80 % | -FS | x_up_yn |
+| 70 | +FS | -80 % to +80 % | y_up_xp |
+| 80 | +FS | +80 % to -80 % | y_down_xp |
+| 100 | -FS | -80 % to +80 % | y_up_xn |
+| 110 | -FS | +80 % to -80 % | y_down_xn |
+
+benches/step.py reads the record (step.dat) and measures each step in its 10 us window. The value
+before the edge and the final value are time-weighted means over the last 1 us before the edge and
+before the next edge. The step's direction is that of the ideal output K*(x1*y1 - x0*y0), not that of
+the record. Figures in % FS are of the output's full scale, 300.8 mV, as in the grid fit.
+
+- The excursion against the step is the largest move away from the value before the edge until out is
+  halfway to its final value.
+- The overshoot is the largest excursion past the final value from that halfway point on.
+- The settling time runs from the input's edge until out last enters a band of 1 % FS around its final
+  value, read linearly between samples.
+
+A step that is still outside the band in the last 2 us of its window, or whose output does not move at
+least half the ideal step in the right direction, reads 1e6 us. Such a step cannot pass step_settle,
+so a dead or inverted channel never reads as fast. The rows step_overshoot (at most 10 % FS),
+step_against (at most 5 % FS) and step_settle (at most 3 us) take the worst of the eight steps.
+
+tests/test_step.py checks step.py on records written by tests/cases/make_step_cases.py: clean
+first-order steps, a ringing step whose first extremum falls on a sample, a step that first goes the
+wrong way by 43 % FS, unequal cases in both orders, a step that never settles, an output that does not
+follow, a channel of the wrong sign, and records that must fail (a missing vector, an unparsed line, a
+short or sparse record, inputs off the schedule, no file).
+
+#### 2. Overrange, same-sign returns
+
+benches/overrange.sp keeps its four cases (0 to 240 us) and adds four more from 240 us. In each, the
+driven input holds 5 us at 2FS of one sign and 10 us at 50 % FS of that sign, then the same on the other
+sign, with the other input at +FS or -FS. Each case starts with the sign that changes the product's sign
+at most once on its first edge, because a sign change inside an edge of both inputs would open a
+stretch that no output could reach. benches/overrange.inc prints, for each of the eight returns, its
+recovery and its worst excursion against the product's sign (recover_same_*_us, wrong_same_*_pct). A
+same-sign return does not change the product's sign, so every excursion after it counts in
+wrong_sign_pct. A return whose window is too short or too sparse stops the run with an error. The
+transient grows from 240 us to 360 us.
+
+The known-answer decks (tests/cases/overrange_*.sp) follow the longer stimulus. Each existing deck
+follows the returns at once, so its figures are unchanged. overrange_nosign_end.sp now holds its
+open stretch in the last return, and four new decks cover the returns: wrong sign and recovery in both
+orders, a return that does not settle, and a record that ends before the returns at x = +FS.
+
+#### 3. Peaking
+
+benches/ac.sp keeps its four sweeps and their bandwidth figures. benches/peaking.inc adds one sp
+analysis at each grid corner (x, y = +-100 mV, +-200 mV), which gives the responses from x and from y
+from a single operating point, so the four corners cost four operating points rather than eight. Vx and
+Vy carry port numbers (their 50 ohm port impedance drives an open input), and a probe that loads
+nothing buffers out - vref onto port 3. The peaking of a response is its largest gain at or above 1 kHz
+less its gain at 1 kHz. ac.peaking_db is the largest of the four sweeps and the eight corner responses,
+and feeds the row ac_peaking (at most 1 dB). ngspice numbers the sp plots on from the ac plots, so the
+include names each by the plot it made, and it clears each vector before it is read because a failed
+let keeps its old value.
+
+The bandwidth figures are those of the earlier runs to six digits (bw_i_khz 945.312 against 945.313 at
+typ; 807.44 and 414.62 kHz at slow_cold, as in the datasheet). tests/test_peaking.py runs the include
+on linear decks (tests/cases/make_peaking_cases.py) whose two second-order paths take their Q from the
+DC inputs, so each case has its own known peaking. In one deck the worst case is the first sweep, and in
+the other it is the last corner. Two decks must fail (no output port, sweeps without the 1 kHz point).
+
+#### 4. Figures
+
+The table gives each new figure at the three corners (`signoff sim signoff/rhowatt.toml BENCH --corner
+CORNER`, run folders run folder benches/final_BENCH_CORNER).
+
+| figure | limit | typ | slow_cold | fast_hot | worst case |
+|---|---|---|---|---|---|
+| step.overshoot_pct (% FS) | <= 10 | 115.2 | 113.6 | 112.0 | x_down_yp: out runs to the rail |
+| step.against_pct (% FS) | <= 5 | 23.6 | 21.3 | 24.9 | y_up_xn |
+| step.settle_us (us) | <= 3 | 6.57 | 7.95 | 5.18 | x_up_yp |
+| overrange.wrong_sign_pct (% FS) | <= 5 | 39.4 | 32.4 | 22.4 | same_x_yp_pos |
+| overrange.recover_us (us) | <= 5 | 6.12 | 1e6 | 3.32 | same_y_xp_neg; x_yp at fast_hot |
+| ac.peaking_db (dB) | <= 1 | 5.31 | 5.50 | 4.99 | x at (+FS, +FS); y at (-FS, +FS) at fast_hot |
+
+Before the same-sign returns the overrange bench read 17.7 % FS and 4.13 us at typ. The first four
+cases read the same figures as before. At slow_cold the return of y from -2FS to -50 % FS at x = +FS
+wanders by up to 7 mV around its final value for 8 us and never enters the 1 % FS band inside its 10 us
+window, so it reads 1e6.
+
+#### 5. Cost
+
+The table gives the wall time of each bench for one corner on this machine (one ngspice thread, runs
+two at a time).
+
+| bench | typ | slow_cold | fast_hot | before |
+|---|---|---|---|---|
+| step | 64 s | 53 s | 59 s | new |
+| overrange | 160 s | 127 s | 124 s | 112 s at typ |
+| ac | 97 s | 98 s | 71 s | 67 s at typ |
+
+The same benches took 61, 144 and 109 s at typ in earlier runs of the same decks, so the load of the
+machine moves these times by 10 to 15 %.
+
+The ac bench's time is mostly operating points of about 11 s each; a sweep's points cost a few seconds.
+The grid corners could also be read by eight ac sweeps, which would cost four more operating points.
+
+#### 6. Failures met
+
+The four channel failures below were measured, not probed: their causes are those that the
+architecture's section on the dynamics of the subtraction gives, and no node of the channel was read
+to confirm them here. Their fixes are the mirror's gate drive and the s3 loop, designed outside these
+benches.
+
+- **Step of x at y = +FS runs to the rail.** x_down_yp overshoots by 115 % FS at typ and x_up_yp takes
+  6.6 us to settle (7.95 us at slow_cold). Cause: the x path's terms at N arrive at different times,
+  I4 through the core and I6 through the mirror, whose gate is charged by a share of I6 alone.
+- **Step of y at x = -FS starts the wrong way.** y_up_xn moves 23.6 % FS against the step at typ
+  (24.9 % FS at fast_hot) and then overshoots by 49 % FS. Cause: at x = -FS the y signal reaches N as
+  the difference of I4 (1.8 i2, through the core's output pole) and I2' (design review D4).
+- **Same-sign return shows the wrong sign.** After x returns from +2FS to +50 % FS at y = +FS, out
+  swings below zero by 39 % FS at typ and 32 % FS at slow_cold before it settles. In the slow_cold wave
+  (the overrange deck of that run with its record written out, run folder benches/or_wave_slow_cold)
+  out holds its overrange level for about 1 us after the return and then dives through zero. Cause: the
+  mirror's lag, as for the steps.
+- **Peaking at the grid corners.** The response from x peaks 5.3 dB above its 1 kHz gain at typ, both
+  at x = 0 with y = +80 % FS and at the corner (+FS, +FS); from y it peaks 4.7 dB at (-FS, +FS). Cause:
+  the mirror's lag against the direct path through I4.
+- **Plot names of sp analyses.** The first peaking deck read the sp results as sp1 to sp4 and stopped
+  with "RHS invalid", because ngspice numbered the sp plots on from the four ac plots (sp5 and up). Fix:
+  each sp analysis's plot is taken from $curplot.
+- **A parameter named z0.** A test deck's `.param z0` broke every port line (`portnum 1 z0 50`), as
+  ngspice substituted the parameter into the port's keyword. Fix: the parameter is named zc.
