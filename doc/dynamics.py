@@ -187,6 +187,22 @@ def s3_coupling(corner, lags):
                 best, where = float(g[k]), (float(l1), float(l2), float(f[k]))
     return best, where
 
+def mirror_lag_for_overshoot(resp, amplitude, corner, limit_pct=10.0):
+    """Largest lag (s) of the mirror's term for which the x step's overshoot stays within limit_pct."""
+    f, h4 = resp[0], resp[1]
+    a4, am, tau4 = h4[0].real, resp[2][0].real, lag(f, h4)
+
+    def over(tm):
+        return max(step_figures((f, a4 / (1 + 2j * math.pi * f * tau4), am / (1 + 2j * math.pi * f * tm),
+                                 resp[3]), sign * amplitude, corner, "x")[0] for sign in (1, -1))
+    lo, hi = 0.0, 5e-6
+    if over(lo) > limit_pct:
+        return 0.0
+    for _ in range(30):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (lo, mid) if over(mid) > limit_pct else (mid, hi)
+    return lo
+
 # ---- the budget -------------------------------------------------------------------------------------
 
 
@@ -266,6 +282,10 @@ def main(argv):
         allowed = mirror_lag_allowed(lag(f, h4), h4[0].real, hm[0].real, corner)
         print(f"mirror lag allowed for 1 dB at x = +FS, y = +FS: {1e9 * allowed:.0f} ns "
               f"(I4's own lag {1e9 * lag(f, h4):.0f} ns, the mirror's today {1e9 * lag(f, hm):.0f} ns)")
+        resp = lags[("i1", 0.36, 1.8)]
+        print(f"mirror lag allowed for 10 % FS of overshoot on the x step at y = +FS: "
+              f"{1e9 * mirror_lag_for_overshoot(resp, 1.28, corner):.0f} ns "
+              f"(I4's own lag at I1 = 0.36 I0 {1e9 * lag(resp[0], resp[1]):.0f} ns)")
         coupling, where = s3_coupling(corner, lags)
         print(f"I6 from I2 through s3, behind GM_V's lag, largest: {coupling:.3f} at {where[2] / 1e3:.0f} kHz, "
               f"I1 = {where[0]:g} I0, I2 = {where[1]:g} I0 (the core bench bounds its step answer)")

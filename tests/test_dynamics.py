@@ -136,3 +136,11 @@ def test_corner_with_one_file_missing_fails(tmp_path):
 
 def test_unknown_corner_is_refused(tmp_path):
     assert dynamics.main([f"nokit={tmp_path}"]) == 2
+
+
+def test_mirror_lag_for_overshoot_brackets_the_limit(ideal_corner):
+    resp = (F, 1.8 / (1 + S * 100e-9), -1.0 / (1 + S * 100e-9), 0 * F - 1e5)
+    allowed = dynamics.mirror_lag_for_overshoot(resp, 1.0, ideal_corner, limit_pct=10.0)
+    assert allowed > 100e-9
+    slower = (F, resp[1], -1.0 / (1 + S * allowed * 1.2), resp[3])
+    assert dynamics.step_figures(slower, 1.0, ideal_corner, "x")[0] > 10.0

@@ -199,7 +199,13 @@ differ).
 The loop gain is least at u = +-1 on the side whose shunt carries 0.2 I0, where the input device's drain
 sits lowest. The input sink's cascode is 4u/2u so that it stays out of triode there; the shunt line's
 replica in the I0 generator has the same cascode, so I3, I5 and I0' follow the small bias shift it
-brings. Each GM draws 4 I0 from vdd, its two 2 I0 sources. The plan's budget of a 2 MHz GM pole is missed
+brings. Each GM draws 4 I0 from vdd, its two 2 I0 sources.
+
+I2' must arrive at N with the lag that I4 has from I2, because at x = -FS the y signal is the difference
+of I4 (1.8 i2) and I2' (i2). That lag sits at the core's g2 and i2 nodes and follows I2. CL, a 2.8 pF MIM
+(43.2u square) on hon2, the source of the on2 copy's cascode, gives I2' a lag of gm(MOON2C)/CL, which
+follows I2' in the same way (section 8.5). GM_V's op copy (I0 - i) is pulled from the core's s3
+(section 7.3); GM_I's op copy is I1. The plan's budget of a 2 MHz GM pole is missed
 (section 12); the channel's bandwidth rows hold with twice their margin at slow_cold.
 
 ### 7.3 Translinear core (rw_core)
@@ -211,21 +217,32 @@ M5; every PMOS has its bulk on its own source. s3 is held by a flipped-voltage-f
 gate s3g is joined to d3, so M3 carries exactly I3. The s3 loop is compensated by CC (MIM, 25u square)
 in series with RZ (rhigh, 150 k), a zero near 1 MHz.
 
+On a y step the shunt would have to swing by the step of I2, since I2 leaves s3 through M2, and s3 would
+move before its loop answers, taking g5 and I6 with it. GM_V's op copy (2 I0 - I2) is therefore pulled
+from s3 through the port s3, and six vbp units feed s3, so that the shunt carries 2 I0 at every y. CS, a
+2 pF MIM (36.5u square) from i2 to s3, supplies from s3 the charge that the I2 sink draws out of i2 while
+M2 turns on, so that s3 sees the copy's change and M2's at the same time. What is left of I6's move
+(row s3_step_i6) is given in the table.
+
 A diode's VSD is its VSG, only 0.2 to 0.3 V at fast_hot, so the diodes M1, M2 and M5 cannot be
 cascoded. Each partner is cascoded instead, so that its VSD copies the diode's. A shift device MSj in
 its own well sits under each diode and carries its current, and the sink pulls from its drain; the
 partner's cascode, of the same size, has its gate on that drain. Loop, shift and cascode devices follow
 the same log law, so VSD3 = VSD1, VSD4 = VSD2 and VSD6 = VSD5 at every grid point, and the drain-voltage
 terms leave no residual through DIBL. The table gives the bare core's figures with ideal input currents.
+The first four rows come from the extracted core (`signoff run signoff/rw_core.toml` on commit 5aee702);
+the rest are schematic runs of `scripts/run_block.sh benches/blocks/rw_core.sp CORNER` before the s3
+port was added.
 
 | figure (rw_core.sp) | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| residual of the best-fit surface (% of 0.64 I0) | 0.148 | 0.143 | 0.126 |
+| residual of the best-fit surface (% of 0.64 I0) | 0.152 | 0.146 | 0.131 |
+| I6's largest move on a 2 I0 step of I2 (I0, row s3_step_i6 at most 0.03) | 0.204 | 0.183 | 0.226 |
+| s3 loop phase margin (deg) | 80.0 | 84.8 | 72.1 |
+| -3 dB from I1 / I2 at 0.36 I0 (kHz) | 1301 / 233 | 1074 / 185 | 1595 / 303 |
 | k*I0 (ideal -1) | -1.0011 | -1.0003 | -1.0035 |
-| s3 loop phase margin (deg) | 74.3 | 79.6 | 65.8 |
 | d3, least (V) | 1.018 | 1.023 | 1.054 |
 | ML + M1, two stacked VSGs (V) | 1.13 | 1.29 | 0.90 |
-| -3 dB from I1 / I2 at 0.36 I0 (kHz) | 1252 / 423 | 1041 / 351 | 1527 / 524 |
 | supply at zero input (uA) | 8.0 | 6.0 | 12.2 |
 
 The extracted core holds the row core_nonlinearity (at most 0.9 % of 0.64 I0) in its own configuration
@@ -256,7 +273,16 @@ A two-stage Miller op-amp has a PMOS input pair (40u/1u) on a 4 I0 tail, an NMOS
 common-source second stage on a cascoded 10 I0 load. CC (MIM, about 0.8 pF) in series with RZ (rhigh,
 about 5/gm2) places a left-half-plane zero near the loop's crossover. Rf = 470 k (rhigh) with Cf (MIM,
 about 0.18 pF) closes the loop from N to out. In power-down MSO pulls out to vss and MSD turns the second
-stage off. The table gives the figures with 0.5 pF on n.
+stage off.
+
+After the pd release and during the supply ramp the I0 generator's start-up overshoots for a few
+microseconds, and the currents at N do not balance. The TIA therefore holds its output low until the bias
+has settled. While rw_i0gen's live port is low (its start-up detector is still injecting), MR2 charges the
+hold capacitor CT (40u square MIM) to vdd. MK1 and MK2 (0.45u/150u in series) empty it once I0 flows, in
+about 8 us at typ. While the hold is high, MPU lifts the second stage's gate, so the driver keeps out near
+vss, and MAS shorts the first stage's mirror, so that the overshoot cannot pull that gate down. The hold
+then lets go gradually and the loop brings out up from below, so out stays under vref + 1.5 FS (row
+wake_out_max). The table gives the figures with 0.5 pF on n.
 
 | figure (rw_tia.sp) | typ | slow_cold | fast_hot |
 |---|---|---|---|
