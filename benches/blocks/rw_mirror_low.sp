@@ -36,23 +36,22 @@ Vout out 0 {vlow}
 
 * Headroom is read on replicas that copy each device's terminal voltages, so that it needs no device
 * name inside the cell and reads the same on the extracted netlist. The signal path is the pair, its
-* cascodes, MP, MS and MB2. The keep-alive sources carry a fixed I0/2 and no signal; their margin is
-* printed apart (the vbp unit's own, set by vbpc). MNF and MSR, which set r, carry none.
+* cascodes, the follower MF and its sink MSB. The keep-alive sources carry a fixed I0/2 and no signal;
+* their margin is printed apart (the vbp unit's own, set by vbpc).
 Exa  nxa  0 xmir.xa 0 1
 Exb  nxb  0 xmir.xb 0 1
 Eka  nka  0 xmir.ka 0 1
 Ekb  nkb  0 xmir.kb 0 1
 Eg   ng   0 g 0 1
-Er   nr   0 xmir.r 0 1
 Ein  nin  0 in 0 1
 Eout nout 0 out 0 1
+Evc  nvc  0 xmir.vc 0 1
 Xrma   nxa  ng   0    0    sg13_hv_nmos w={w_ma}   l={l_ma}   ng={ng_ma}   m=1
 Xrmb   nxb  ng   0    0    sg13_hv_nmos w={w_mb}   l={l_mb}   ng={ng_mb}   m=1
-Xrmca  nin  nin  nxa  0    sg13_hv_nmos w={w_mca}  l={l_mca}  ng={ng_mca}  m=1
-Xrmcb  nout nin  nxb  0    sg13_hv_nmos w={w_mcb}  l={l_mcb}  ng={ng_mcb}  m=1
-Xrmp   ng   nr   nin  nin  sg13_hv_pmos w={w_mp}   l={l_mp}   ng={ng_mp}   m=1
-Xrms   ng   ng   0    0    sg13_hv_nmos w={w_ms}   l={l_ms}   ng={ng_ms}   m=1
-Xrmb2  nout ng   0    0    sg13_hv_nmos w={w_mb2}  l={l_mb2}  ng={ng_mb2}  m=1
+Xrmca  nin  nvc  nxa  0    sg13_hv_nmos w={w_mca}  l={l_mca}  ng={ng_mca}  m=1
+Xrmcb  nout nvc  nxb  0    sg13_hv_nmos w={w_mcb}  l={l_mcb}  ng={ng_mcb}  m=1
+Xrmf   vdd  nin  ng   0    sg13_hv_nmos w={w_mf}   l={l_mf}   ng={ng_mf}   m=1
+Xrmsb  ng   vbn  0    0    sg13_hv_nmos w={w_msb}  l={l_msb}  ng={ng_msb}  m=1
 Xrmka  nka  vbp  vdd  vdd  sg13_hv_pmos w={w_mka}  l={l_mka}  ng={ng_mka}  m=1
 Xrmkac nin  vbpc nka  nka  sg13_hv_pmos w={w_mkac} l={l_mkac} ng={ng_mkac} m=1
 Xrmkb  nkb  vbp  vdd  vdd  sg13_hv_pmos w={w_mkb}  l={l_mkb}  ng={ng_mkb}  m=1
@@ -81,14 +80,13 @@ set pass = 0
 foreach level 0.2 1.8
   alter Vk dc = $level
   op
-  let h = vector(7)
+  let h = vector(6)
   let h[0] = 1e3*(v(nxa) - @n.xrma.nsg13_hv_nmos[vdss])
   let h[1] = 1e3*(v(nxb) - @n.xrmb.nsg13_hv_nmos[vdss])
   let h[2] = 1e3*(v(nin) - v(nxa) - @n.xrmca.nsg13_hv_nmos[vdss])
   let h[3] = 1e3*(v(nout) - v(nxb) - @n.xrmcb.nsg13_hv_nmos[vdss])
-  let h[4] = 1e3*(v(nin) - v(ng) - abs(@n.xrmp.nsg13_hv_pmos[vdss]))
-  let h[5] = 1e3*(v(ng) - @n.xrms.nsg13_hv_nmos[vdss])
-  let h[6] = 1e3*(v(nout) - @n.xrmb2.nsg13_hv_nmos[vdss])
+  let h[4] = 1e3*(v(vdd) - v(ng) - @n.xrmf.nsg13_hv_nmos[vdss])
+  let h[5] = 1e3*(v(ng) - @n.xrmsb.nsg13_hv_nmos[vdss])
   let hk = vector(4)
   let hk[0] = 1e3*(v(vdd) - v(nka) - abs(@n.xrmka.nsg13_hv_pmos[vdss]))
   let hk[1] = 1e3*(v(nka) - v(nin) - abs(@n.xrmkac.nsg13_hv_pmos[vdss]))
