@@ -9,20 +9,19 @@ import pya
 PAIR_W       = 64.0   # MA, MB total width: 672 um^2 each for matching
 PAIR_L       = 10.5
 PAIR_UNITS   = 2      # units a device, even: A B B A repeated keeps one common centroid
-COPY_W       = 20.0   # MS, MB2 total width
-COPY_UNITS   = 2      # units a device: MS MB2 MB2 MS, 10 um tall, so the row stays within LU.b of the ring
-COPY_L       = 21.0
+SINK_W       = 4.0    # MSB unit, the vbn unit's size
+SINK_L       = 16.0
+SINK_UNITS   = 10
 
 # middle row, left to right: name, kind, w, l, fingers, well net (None for NMOS), even strips' net,
 # odd strips' net, gate net; even strips on vss run down to the tie line
 MIDDLE = [
-    ("MNF",  "nmosHV", 5.0,  4.0,  1, None, "r",   "vdd", "vbnc"),
-    ("MSR",  "nmosHV", 0.5,  20.0, 1, None, "vss", "r",   "vbn"),
-    ("MCA",  "nmosHV", 25.0, 1.0,  5, None, "xa",  "in",  "in"),
-    ("MP",   "pmosHV", 26.0, 1.0,  4, "in", "gd",  "in",  "r"),
-    ("MCB",  "nmosHV", 25.0, 1.0,  5, None, "xb",  "out", "in"),
-    ("MCC",  "pmosHV", 10.0, 10.0, 1, "gd", "gd", "gd",  "in"),
-    ("MD",   "nmosHV", 2.0,  1.0,  1, None, "gd",  "in",  "in"),
+    ("MCA",  "nmosHV", 50.0, 2.0,  5, None, "xa",  "in",  "vc"),
+    ("MCB",  "nmosHV", 50.0, 2.0,  5, None, "xb",  "out", "vc"),
+    ("MF",   "nmosHV", 40.0, 1.0,  4, None, "gd",  "vdd", "in"),
+    ("MC",   "nmosHV", 20.0, 14.0, 2, None, "vss", "vss", "in"),
+    ("MQ",   "pmosHV", 1.0,  2.1,  1, "vc", "vc",  "vss", "vss"),
+    ("MKQ",  "pmosHV", 2.0,  8.0,  1, "vdd", "vc", "vdd", "vbp"),
     ("MKAC", "pmosHV", 2.0,  1.0,  1, "ka", "ka",  "in",  "vbpc"),
     ("MKA",  "pmosHV", 2.0,  8.0,  1, "vdd", "ka", "vdd", "vbp"),
     ("MKB",  "pmosHV", 2.0,  8.0,  1, "vdd", "kb", "vdd", "vbp"),
@@ -273,8 +272,8 @@ for index, (name, x, left, right, bar) in enumerate(units):
         bus_x["g"] += [bar[0], bar[2]]
 
 # --------------------------------------------------------------------------------------------------
-# Middle row: the cascodes, MP, MCC, MD, the keep-alive sources and r's follower, each PMOS in a well of its own
-# with its tap at the right
+# Middle row: the cascodes, the follower, the capacitor, the cascode bias and the keep-alive sources, each PMOS
+# in a well of its own with its tap at the right
 # --------------------------------------------------------------------------------------------------
 placed = []
 x = MIDDLE_X0
@@ -296,7 +295,7 @@ for index, (name, kind, width, length, fingers, well_net, even_net, odd_net, gat
 middle_right = x + (WELL_TAP + 2 * WELL_ENC if previous_well else 0.0)
 
 middle_top = max(d["gate"][3] for d in placed)
-UPPER = ("in", "out", "vbnc", "r", "vdd", "vbp", "vbpc", "vbn", "ka", "kb", "gd")
+UPPER = ("in", "out", "vbnc", "vc", "vdd", "vbp", "vbpc", "ka", "kb", "gd", "vbn")
 upper_y = {net: middle_top + UPPER_RISE + BUS_PITCH * i for i, net in enumerate(UPPER)}
 upper_x = {net: [] for net in UPPER}
 
@@ -334,35 +333,27 @@ for dev in placed:
     to_net(xc, yc, gate_net, "m1")
 
 # --------------------------------------------------------------------------------------------------
-# Copy row, upside down: MS (its own diode) and MB2 as MS MB2 MB2 MS; gates on the upper gd bus, sources to
-# the ring
+# Sink row, upside down: MSB's units, gates on the upper vbn bus, drains down to gd, sources to the ring
 # --------------------------------------------------------------------------------------------------
-copy_pitch = COPY_L + 2 * POLY_OVER
-copy_y = upper_y["gd"] + CONT / 2 + CONT_TO_ACT
-copy_row = [("MS", "gd"), ("MB2", "out"), ("MB2", "out"), ("MS", "gd")]
-copy_w = COPY_W / COPY_UNITS
+sink_pitch = SINK_L + 2 * POLY_OVER
+copy_y = upper_y["vbn"] + CONT / 2 + CONT_TO_ACT
 x = 0.0
-for name, drain in copy_row:
-    device("nmosHV", x, copy_y, copy_w, COPY_L)
-    bar = gate_contact(x, copy_y, COPY_L, down=True)
-    via_row(bar[0] + VIA_END, bar[2] - VIA_END, upper_y["gd"], most=6)
-    upper_x["gd"] += [bar[0], bar[2]]
-    drain_x = strip_x(x, "left", copy_pitch)
-    if drain == "gd":
-        # diode: the drain strip joins the gate bar
-        strip(drain_x, copy_y, bar[1])
-        rect(METAL1, drain_x, bar[1], bar[0], bar[3])
-    else:
-        strip(drain_x, copy_y, upper_y[drain] - VIA / 2 - VIA_END)
-        via_pad(drain_x, upper_y[drain])
-        upper_x[drain].append(drain_x)
-    x += copy_pitch + UNIT_GAP
+for _ in range(SINK_UNITS):
+    device("nmosHV", x, copy_y, SINK_W, SINK_L)
+    bar = gate_contact(x, copy_y, SINK_L, down=True)
+    via_row(bar[0] + VIA_END, bar[2] - VIA_END, upper_y["vbn"], most=6)
+    upper_x["vbn"] += [bar[0], bar[2]]
+    drain_x = strip_x(x, "left", sink_pitch)
+    strip(drain_x, copy_y, upper_y["gd"] - VIA / 2 - VIA_END)
+    via_pad(drain_x, upper_y["gd"])
+    upper_x["gd"].append(drain_x)
+    x += sink_pitch + UNIT_GAP
 copy_right = x - UNIT_GAP
-ring_top = copy_y + copy_w + RING_GAP
+ring_top = copy_y + SINK_W + RING_GAP
 x = 0.0
-for _ in copy_row:
-    strip(strip_x(x, "right", copy_pitch), copy_y + copy_w, ring_top)
-    x += copy_pitch + UNIT_GAP
+for _ in range(SINK_UNITS):
+    strip(strip_x(x, "right", sink_pitch), copy_y + SINK_W, ring_top)
+    x += sink_pitch + UNIT_GAP
 
 # --------------------------------------------------------------------------------------------------
 # Buses, each labelled port's bus reaching the cell's left side
@@ -373,6 +364,9 @@ for net, xs in bus_x.items():
 UPPER_PORTS = ("in", "out", "vbnc", "vdd", "vbp", "vbpc", "vbn", "gd")
 for net in UPPER_PORTS:
     upper_x[net].append(0.0)
+
+# No device inside hangs on vbnc any more; the port stays for the channel's wiring, on a stub.
+upper_x["vbnc"].append(2.0)
 for net, xs in upper_x.items():
     if not xs:
         raise RuntimeError(f"rw_mirror: nothing drawn on the {net} bus")
