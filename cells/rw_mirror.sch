@@ -18,7 +18,7 @@ T {============================================================
 rw_mirror.sch: NMOS subtraction mirror with a driven gate
 ============================================================} -300 -560 0 0 0.3 0.3 {}
 T {g (MA and MB gates) and gd (their drive) are a port pair that the top level joins, so the loop can be opened.} -300 -480 0 0 0.2 0.2 {}
-T {vbp, vbpc, vbn, vbnc: bias lines; they go to their rails in power-down, and every current here stops.} -300 -450 0 0 0.2 0.2 {}
+T {vbp, vbpc, vbn: bias lines; they go to their rails in power-down, and every current here stops. vbnc drives nothing here.} -300 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MA l=10.5u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=xa}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=g}
@@ -37,8 +37,8 @@ C {lab_pin.sym} 2920 70 0 0 {name=l9 lab=in}
 C {lab_pin.sym} 2880 100 0 0 {name=l10 lab=vc}
 C {lab_pin.sym} 2920 130 0 0 {name=l11 lab=xa}
 C {lab_pin.sym} 2920 100 0 0 {name=l12 lab=vss}
-T {MCA 25u/1u: input cascode on vbnc; W/L 25 keeps it in weak inversion,} 2960 90 0 0 0.2 0.2 {}
-T {so xa sits near the unit sink's 0.32 V whatever in does} 2960 110 0 0 0.2 0.2 {}
+T {MCA 50u/2u: input cascode on vc; W/L 25 keeps it in weak inversion (small VDSAT),} 2960 90 0 0 0.2 0.2 {}
+T {L 2u holds xa - xb under 5 mV with in near 1.3 V and out at 0.58 V (ratio 0.024 % worst)} 2960 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 320 0 0 {name=MCB l=2u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 290 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 80 320 0 0 {name=l14 lab=vc}
@@ -50,22 +50,22 @@ C {lab_pin.sym} 1520 290 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1480 320 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 1520 350 0 0 {name=l19 lab=gd}
 C {lab_pin.sym} 1520 320 0 0 {name=l20 lab=vss}
-T {MF 40u/1u: follower from in to the pair's gate; W/L 40 at 10 I0 (weak inversion)} 1560 310 0 0 0.2 0.2 {}
-T {gives about 0.3 mS, so the 6 pF gate's pole stays near 8 MHz, well above the loop's crossing} 1560 330 0 0 0.2 0.2 {}
+T {MF 40u/1u: follower from in to the pair's gate; W/L 40 keeps it in weak inversion at 10 I0,} 1560 310 0 0 0.2 0.2 {}
+T {so its gm puts the 6 pF gate's pole near twice the loop's 3 MHz crossing} 1560 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 320 0 0 {name=MSB l=16u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 290 0 0 {name=l21 lab=gd}
 C {lab_pin.sym} 2880 320 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 2920 350 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 2920 320 0 0 {name=l24 lab=vss}
-T {MSB 40u/16u, ten fingers of the vbn unit (4u/16u): 10 I0 of bias for MF,} 2960 310 0 0 0.2 0.2 {}
-T {which also pulls the gate down at 1.7 V/us on a falling step} 2960 330 0 0 0.2 0.2 {}
+T {MSB 40u/16u, ten fingers of the vbn unit (4u/16u): 10 I0 for MF, so that} 2960 310 0 0 0.2 0.2 {}
+T {the gate falls at 1.5 V/us on a falling step} 2960 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 540 0 0 {name=MC l=14u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 510 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 80 540 0 0 {name=l26 lab=in}
 C {lab_pin.sym} 120 570 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 120 540 0 0 {name=l28 lab=vss}
 T {MC 20u/14u: inversion capacitor on in (in sits at 1.1 V or more), about 1.2 pF;} 160 530 0 0 0.2 0.2 {}
-T {it sets the loop's dominant pole, for 57 deg or more at 2 I0 at every corner} 160 550 0 0 0.2 0.2 {}
+T {it sets the loop's dominant pole, 56 deg or more at 2 I0 in the block loop bench} 160 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 540 0 0 {name=MKA l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 510 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1480 540 0 0 {name=l30 lab=vbp}
@@ -96,10 +96,11 @@ C {lab_pin.sym} 1520 950 0 0 {name=l100 lab=vc}
 C {lab_pin.sym} 1480 980 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1520 1010 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1520 980 0 0 {name=l103 lab=vc}
-T {MQ: cascode gate} 1560 970 0 0 0.2 0.2 {}
+T {MQ 1u/2.1u, gate and drain on vss: vc is one VSG at I0/2, a PMOS VT against} 1560 970 0 0 0.2 0.2 {}
+T {the cascodes' NMOS VT; L 2.1u leaves MB and MCB 108 mV or more at every corner} 1560 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 980 0 0 {name=MKQ l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 950 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 2880 980 0 0 {name=l105 lab=vbp}
 C {lab_pin.sym} 2920 1010 0 0 {name=l106 lab=vc}
 C {lab_pin.sym} 2920 980 0 0 {name=l107 lab=vdd}
-T {MKQ: its source} 2960 970 0 0 0.2 0.2 {}
+T {MKQ 2u/8u: I0/2 from vbp into vc} 2960 970 0 0 0.2 0.2 {}

@@ -43,7 +43,7 @@ in the offset and both slopes.
 | rw_i0gen | vdd vss vref pd pdb i3 i5 i0p vbp vbpc vbn vbnc vo live | i3, i5: cascoded NMOS sinks of I0 (compliance down to 0.6 V); i0p: cascoded PMOS source of I0 into N at 0.6 V; pdb an output; live an output, low while the start-up injects and high once I0 flows (and in pd) |
 | rw_gm (param lr) | vdd vss inp inn op on on2 vbp vbpc vbn vbnc da ga db gb | op sinks I0 - i (copy of the inp-side shunt), on and on2 sink I0 + i (copies of the inn-side shunt), i = (inp - inn)/R, R = rhigh of length lr; outputs are cascoded, compliance down to 0.5 V |
 | rw_core | vdd vss i1 i2 i3 i5 o4 o6 vbp vbpc vbn vbnc pd pdb s3g s3 | i1, i2, i5: nodes that the sinks I1, I2, I5 pull from, the drains of the level-shift diodes under the loop diodes g1, g2, g5 (at least 1.07 V at slow_cold); i3: d3, which I3 pulls from; o4 sources I4 = I1*I2/I3 into N (0.6 V); o6 sources I6 = I1*I5/I3 into the mirror's input; pd, pdb clamp the loop gates and d3 off in power-down; s3: the node of M3, M2 and M5 (2.2 to 3.0 V), from which GM_V's op copy pulls 2 I0 - I2, so that the shunt MN carries 2 I0 at every y |
-| rw_mirror | vdd vss in out vbp vbpc vbn vbnc g gd | in takes I6 (0 to 3 uA); out sinks the same current from N at 0.6 V; g: the pair's gates, gd: their drive (MP, MS, MCC, MD); vbp and vbpc bias the keep-alive sources (I0/2 into in and the same into out), vbn the sink of r's follower |
+| rw_mirror | vdd vss in out vbp vbpc vbn vbnc g gd | in takes I6 (0 to 3 uA); out sinks the same current from N at 0.6 V; in sits one follower VGS above g (1.2 to 1.6 V); g: the pair's gates, gd: their drive (the follower MF's source); vbp and vbpc bias the keep-alive sources (I0/2 into in and the same into out) and vbp the cascode bias (I0/2), vbn the follower's sink (10 I0); vbnc drives nothing inside |
 | rw_tia | vdd vss n ref out vbp vbpc vbn vbnc pd pdb lbd live | n: summing node (inverting input); ref: vref pin (non-inverting input); Rf = 470 k from n to out with Cf; out into 2 pF; pulled to vss in pd; live (from rw_i0gen) starts a hold of about 10 us that keeps out low while the bias settles after pd release or the supply ramp |
 
 ## Top level (rhowatt.spice)
@@ -62,6 +62,6 @@ N collects Iout = I4 + I0' - I6 - I2' = -i1*i2/I0 and out = vref - Rf*Iout = vre
 No cell holds an ideal element. Each feedback loop leaves its cell as a pair of ports that rhowatt.spice
 joins into one net: rw_i0gen vo (the OTA output) and vbp; rw_gm da and ga, db and gb (each input
 device's drain and its shunt's gate); rw_core i3 (d3) and s3g (the shunt's gate); rw_tia lbd (the
-second stage's drain) and out; rw_mirror gd (MP's drain and MS's diode) and g (the gates of MA
+second stage's drain) and out; rw_mirror gd (the follower MF's source) and g (the gates of MA
 and MB). The loops bench (benches/loops_wrap.sp) builds the same top level from
 the same leaf cells with a probe in each pair, its + side on the driving port.
