@@ -46,7 +46,33 @@ The crossings ss_hot, ff_hot_low and ff_cold read 115, 108 and 128 mV of least h
 
 ## 2. The channel
 
-CHANNEL_TABLE
+Every run below is on this branch's cell (the schematic and layout of commit 19ca188, with main merged
+in at 3ac82b0 and the drawn wells at the next commit), run folders /work/runs/mirror2/ch_BENCH_CORNER.
+The table gives the figures at typ and fast_hot, with the merged main's figures where they are known.
+
+| figure | typ | fast_hot | before | run |
+|---|---|---|---|---|
+| step overshoot (% FS, limit 10) | 41.3 | 40.4 | 104 at typ with the cell before (not rerun here) | step |
+| step against (% FS, limit 5) | 0.014 | 0.013 | | step |
+| step settle (us, limit 3) | 2.34 | 1.97 | | step |
+| overrange wrong sign (% FS, limit 5) | 9.16 | 20.1 | 17.7 / 10.7 (signoff/pending) | overrange |
+| overrange recovery (us, limit 5) | 3.28 | 2.72 | | overrange |
+| bw_i / bw_v (kHz, limit 200) | 1008 / 845 | 1124 / 984 | | ac |
+| peaking (dB, limit 1) | 0.62 | 0.17 | | ac |
+| mirror loop at x = +FS / -FS / -2FS (deg) | 70.2 / 54.4 / 51.4 | 69.4 / 53.6 / 51.0 | | loops |
+| stability_all (deg, limit 45) | 51.4 | 51.0 | | loops |
+
+The supply current at typ reads 63.8 uA (62.1 uA at zero input) against its 80 uA row (idd, typ), up
+from 52.6 uA with the cell before (doc/notes-mirror.md).
+
+At slow_cold the loops bench reads 70.9 / 55.2 / 52.2 deg for the mirror loop and 52.2 deg for
+stability_all. The mirror loop sets stability_all at every corner and keeps 6 deg over its 45 deg row,
+short of the 55 deg aimed at. The worst step is x from +80 % to -80 % FS at y = +FS (section 3).
+
+The wrong sign at fast_hot doubles. The events that return to the same sign read 0 at both corners;
+the figure comes from a sign-changing transition, which the bench does not break out by event. The
+likely event is the y step from +2FS to -2FS at x = -FS, where s3 moves before its loop answers and I6
+dips, since a faster mirror passes that dip to N. This was not confirmed by a run of its own.
 
 ## 3. Failures and attempts
 
