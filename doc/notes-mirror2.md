@@ -92,12 +92,17 @@ dips, since a faster mirror passes that dip to N. This was not confirmed by a ru
   an NMOS inversion capacitor of the same value, which the layout draws in the middle row.
 - **A smaller capacitor (MC 20u/9u, about 0.8 pF).** In the channel at typ the step overshoot fell from
   41 to 30 % FS, but the mirror loop read 35 deg at -2 FS (stability_all missed). Reverted.
+- **Sixteen units of MSB (16 I0 for MF).** In the channel at typ the mirror loop read 58.2 / 55.5 deg at
+  -FS / -2FS (against 54.4 / 51.4) and the step overshoot 41.7 % FS (against 41.3), for 6 I0 more of
+  supply and 100 um more of width (loops and step, typ, chB_loops_typ and chB_step_typ). The gate's
+  pole is not what the step waits on. Reverted.
 - **The step overshoot stays over its limit.** At typ, with x stepping from +80 % to -80 % FS at y =
   +FS, I4 at N rises from 0.65 to 2.95 uA within 0.25 us and the mirror output follows about 50 ns
   later; it does not overshoot its own final value by more than 4 %. That lag against I4's slope leaves
   0.31 uA at N for 0.3 us, which reads 41 % FS. 10 % FS would need a lag near 12 ns, a loop crossing
-  near 13 MHz, so the gate's pole near 25 MHz, that is MF at about 40 I0. The supply row does not
-  allow that. The lag now sits in in's pole, not in the gate.
+  near 13 MHz. With in's capacitor at 0.8 pF the loop already falls under 45 deg (above), and a crossing
+  that high would also need the gate's pole near 25 MHz, MF at about 40 I0, which the supply row does
+  not allow. The lag now sits in in's pole, not in the gate.
 
 ## 4. Layout
 
