@@ -251,21 +251,33 @@ signoff/rw_core.toml. In power-down MQ1, MQ2 and MQ5 pull the loop gates to vdd 
 ### 7.4 Subtraction mirror (rw_mirror)
 
 in takes I6 from the core and out sinks the same current from N at 0.6 V. The lowest level of out is
-taken as 0.58 V (vref less the TIA's offset and a margin). Below that a plain cascoded mirror cannot keep
-100 mV of VDS - VDSAT on both its output device and the cascode at 85 C, so the matched pair MA, MB
-(64u/10.5u, 672 um2 each) has its gates on a node g of its own and the cascodes MCA, MCB have theirs on
-in. A PMOS follower MP feeds g from in, so in stays one PMOS VSG above a node one NMOS VGS below vbnc, and
-the PMOS threshold offsets the cascodes' NMOS threshold. The currents that MP and its follower take from
-in are copied back to out by MB2 and MB3. MCC (a PMOS in accumulation, about 0.2 pF) carries fast edges
-from in to g, and the diode MD clamps g on an overdrive edge. The table gives the figures of the drawn
-mirror (`signoff run signoff/rw_mirror.toml`).
+taken as 0.58 V (vref less the TIA's offset and a margin). The matched pair MA, MB (64u/10.5u, 672 um2
+each) sits under the cascodes MCA, MCB (50u/2u), whose gates are on a local level vc, one VSG of the PMOS
+MQ (1u/2.1u) at I0/2. vc sets xa and xb with a PMOS threshold against the cascodes' NMOS threshold, so
+that MB and MCB both keep 100 mV of VDS - VDSAT at 85 C with out at 0.58 V.
+
+The pair's gate, about 6 pF, must follow I4 on a step of x, because I4 and I6 cancel at N. A source
+follower MF (40u/1u, ng = 4) carries the level of in to the gate, and its sink MSB (ten vbn units,
+10 I0) discharges it, so that the gate is driven both ways by a bias of its own instead of a share of I6.
+The loop in, MF, g, MA, MCA has its dominant pole at in, set by the NMOS inversion capacitor MC
+(20u/14u, about 1.2 pF), and its second pole at g. A keep-alive current of I0/2 (MKA with its cascode
+MKAC) flows into in and an equal one (MKB, MKBC) into out, so that the loop stays biased at I6 = 0 while
+out still sinks I6 alone. The cell draws about 11 I0. The table gives the figures of the drawn mirror
+(`signoff run signoff/rw_mirror.toml` and the block benches, on commit 5314da9).
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| ratio error over 0.2 to 1.8 I0, out at 0.58 V (%) | 0.014 | 0.015 | 0.028 |
-| least VDS - VDSAT over the same range (mV) | 145 | 154 | 119 |
-| in, highest (V) | 0.946 | 1.015 | 0.851 |
-| inner loop phase margin (deg), loops bench of the sign-off run | 73.0 | 72.1 | 74.7 |
+| ratio error over 0.2 to 1.8 I0, out at 0.58 V (%), worst of the corners and crossings | 0.024 | | |
+| MB / MCB VDS - VDSAT at 1.8 I0, out at 0.58 V (mV) | 120 / 183 | 116 / 215 | 136 / 108 |
+| loop margin at I6 = 0.2 / 1.8 / 2 I0, block (deg) | 73.0 / 58.0 / 56.7 | 73.6 / 58.8 / 57.6 | 72.2 / 57.0 / 55.8 |
+| output within 1 % after a step of in from 0 to 1.8 I0 / back (us) | 0.30 / 0.47 | 0.34 / 0.55 | 0.26 / 0.40 |
+| pair gm/Id at I0 / 1.8 I0 (1/V), rw_mirror_gmid.sp | 18.8 / 16.0 | 21.1 / 18.1 | 15.1 / 12.8 |
+
+The pair is in moderate inversion. Strong inversion at I0 (an overdrive near 0.2 V, about 0.27 V at
+1.8 I0) would need about 0.37 V on MB and as much on MCB, about 0.6 V against the 0.58 V that out leaves
+before any margin, so the pair is as strongly inverted as the headroom rows allow (signoff/pending,
+mirror-strong-inversion). In the channel the mirror's loop is read at x = +FS, -FS and -2FS by the loops
+bench.
 
 ### 7.5 Transimpedance stage (rw_tia)
 
@@ -340,21 +352,23 @@ with A_VT = 4.5 / 7 mV*um (PMOS / NMOS), A_B = 0.4 / 0.5 %*um, N separate instan
 typical operating point. The first cut read 16.3 % FS at typ, because its I3, I5 and I0' were plain
 copies on the vbn and vbp lines and the vbn line's own error entered the offset and the x slope with a
 weight of 406 % FS per unit. The shunt line of section 7.1 removes that weight by construction. The table
-gives each matched pair, its area and its sigma.
+gives each matched pair, its area, the gm/Id at typ that the budget takes (doc/budget.py; the mirror's
+pair reads 18.8 /V at I0 and 16.9 /V at the 1.5 I0 it carries at zero input, rw_mirror_gmid.sp) and its
+sigma.
 
-| matched pair | size | area per device (um2) | sigma(dVth) (mV) | sigma(dI/I) (%) |
-|---|---|---|---|---|
-| loop devices M1 to M6 | 40 units w30 l0.5 | 600 | 0.18 | 0.47 |
-| mirror MA, MB | w64 l10.5 | 672 | 0.27 | 0.44 |
-| vbp units (pass device, GM sources) | w4 l8 | 32 | 0.80 | 0.42 |
-| vbn units (GM sinks) | w4 l16 | 64 | 0.88 | 0.55 |
-| shunt-line copies (I3, I5, I0') | 2 units w8 l12 | 192 | 0.51 | 0.47 |
-| shunt-line diode | 8 units w8 l12 | 768 | 0.25 | 0.23 |
-| I0' mirror | 4 units w4 l8 | 128 | 0.40 | 0.21 |
-| GM shunt and copies | w8 l12 | 96 | 0.71 | 0.66 |
-| GM input pair | w10 l4 | 40 | 0.71 | 0.72 |
-| TIA input pair | w40 l1 | 40 | 0.71 | 1.39 |
-| TIA load | 2 units w4 l4 a side | 32 | 1.24 | 1.24 |
+| matched pair | size | area per device (um2) | gm/Id (1/V) | sigma(dVth) (mV) | sigma(dI/I) (%) |
+|---|---|---|---|---|---|
+| loop devices M1 to M6 | 40 units w30 l0.5 | 600 | 25 | 0.18 | 0.47 |
+| mirror MA, MB | w64 l10.5 | 672 | 16.1 | 0.27 | 0.44 |
+| vbp units (pass device, GM sources) | w4 l8 | 32 | 5.1 | 0.80 | 0.42 |
+| vbn units (GM sinks) | w4 l16 | 64 | 6.2 | 0.88 | 0.55 |
+| shunt-line copies (I3, I5, I0') | 2 units w8 l12 | 192 | 9.2 | 0.51 | 0.47 |
+| shunt-line diode | 8 units w8 l12 | 768 | 9.2 | 0.25 | 0.23 |
+| I0' mirror | 4 units w4 l8 | 128 | 5.1 | 0.40 | 0.21 |
+| GM shunt and copies | w8 l12 | 96 | 9.2 | 0.71 | 0.66 |
+| GM input pair | w10 l4 | 40 | 10.0 | 0.71 | 0.72 |
+| TIA input pair | w40 l1 | 40 | 19.1 | 0.71 | 1.39 |
+| TIA load | 2 units w4 l4 a side | 32 | 10.0 | 1.24 | 1.24 |
 
 Each group's share of each point's sigma at typ is given in the next table (% FS).
 
@@ -378,7 +392,7 @@ sign-off run, with the drawn core and mirror extracted.
 
 A 30-sample sigma scatters by about 13 %. The runs lie 17 % (typ) and 23 % (slow_cold) above the budget,
 so the budget is light by about the scatter, most likely in the extracted cells' own instances and in
-the mirror's copies MB2 and MB3, which it does not model.
+the mirror's keep-alive sources MKA and MKB, which it does not model.
 
 ### 8.3 Systematic terms
 
