@@ -153,27 +153,29 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
      - high
      - Read on the lag deck, the lag of I4 from I2 sits at g2 (195 of 230 ns at I1 = 1.8, I2 = 0.36 I0,
        typ); a bias of 1 or 2 I0 through MC4 and MC6 moved it by 18 and 22 %. I2' now lags through a
-       1.4 pF MIM on its copy's cascode source (rw_gm CL), a lag that follows I2' as g2's follows I2.
+       2.8 pF MIM on its copy's cascode source (rw_gm CL), a lag that follows I2' as the lag of g2 and
+       i2 follows I2.
        The model's output lags and THD on transistors are the next phase's.
      - lag deck benches/blocks/rw_lags.sp with doc/dynamics.py; step bench (y steps at x = -FS); ac
        bench (ac_peaking from y); transistor THD at 10 kHz (make thd-transient).
-     - FIG_D1
+     - step_against 1.40 / 3.43 / 1.53 % FS (23.6 / 21.3 / 24.9 before CL; step bench, ``signoff sim signoff/rhowatt.toml step`` on d58db8e); ac peaking from y at most 0.43 dB; transistor THD at 10 kHz not rerun on this tree (0.70 / 0.81 / 0.59 % before CS and CL at 2.8 pF)
    * - D2
      - On a 2 I0 step of I2, s3 moves before its loop answers and I6 dips; ripple keeps its own cause.
      - high
      - GM_V's op copy (2 I0 - I2) is pulled from s3 and s3 has six source units, so the shunt carries
-       2 I0 at every y. What remains is the charge that g2 and i2 give up while M2 turns on (design
-       notes); the budget of 0.03 I0 is not met and stands on signoff/pending.
+       2 I0 at every y. CS (2 pF from i2 to s3) draws from s3 the charge that i2 gives up while M2
+       turns on. The budget of 0.03 I0 is not met and stands on signoff/pending (project row
+       s3_step_i6).
      - core bench (core.i6_step_dev_i0, 2 I0 steps at I1 = 0.2 and 1.8 I0); overrange rows; ripple
        stretch row.
-     - FIG_D2
+     - s3_step_i6 0.204 / 0.183 / 0.226 I0 (limit 0.03; 0.893 / 0.785 / 1.044 before, schematic; core bench, ``signoff sim signoff/rhowatt.toml core`` on d58db8e); overrange_sign 7.33 / 6.10 / 0 % FS; ripple 8.79 % FS at typ
    * - D3
      - The mirror's drive loop read at one current only.
      - high
      - The loops bench reads the mirror's loop at x = +FS, -FS and -2FS (I6 = 0.2, 1.8 and 2 I0) at
        every corner, and its least margin enters loops.pm_min_deg.
      - loops bench, stability_all.
-     - FIG_D3
+     - mirror loop at x = +FS / -FS / -2FS: 70.2 / 54.1 / 51.2 deg (typ), 70.9 / 55.0 / 52.0 (slow_cold), 69.4 / 53.2 / 50.6 (fast_hot); stability_all 51.2 / 52.0 / 50.6 deg (``signoff sim signoff/rhowatt.toml loops`` on d58db8e)
    * - D4
      - Peaking read with the driven input at zero, and a step row without a bound on the excursion
        against the step, let the targeted faults through.
@@ -182,7 +184,7 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
        the excursion against the step (step_against).
      - ac bench (ac_peaking, tests/test_peaking.py); step bench (step_overshoot, step_against,
        step_settle, tests/test_step.py).
-     - FIG_D4
+     - ac_peaking 0.41 / 0.43 / 0.05 dB; step_overshoot 35.2 / 29.6 / 35.0 % FS, step_against 1.40 / 3.43 / 1.53 % FS, step_settle 3.44 / 4.15 / 2.82 us (``signoff sim signoff/rhowatt.toml ac or step`` on d58db8e); tests/test_step.py and tests/test_peaking.py pass
    * - D5
      - A passive mirror fast enough fails matching, and strong inversion at I0 does not fit the
        headroom rows.
@@ -191,4 +193,4 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
        100 mV rows allow, its gm/Id is stated in the datasheet, and mirror-strong-inversion stands on
        signoff/pending with the analysis.
      - signoff/rw_mirror.toml rows; benches/blocks/rw_mirror_gmid.sp.
-     - FIG_D5
+     - pair gm/Id 18.8 / 21.1 / 15.1 /V at I0 (rw_mirror_gmid.sp); ratio_low 0.024 % and headroom_low 108 mV worst (``signoff run signoff/rw_mirror.toml`` on 5314da9)

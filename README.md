@@ -60,14 +60,14 @@ transistors with the wire loads of benches/wires.sp.
 | gain_drift | drift | extracted | schematic + wire loads |
 | supply_current | idd | extracted | schematic + wire loads |
 | stability_* | loops | extracted | schematic + wire loads |
-| startup_*, wake_final_value, startup_residual, pd_* | wake | extracted | schematic + wire loads |
+| startup_*, wake_final_value, startup_residual, pd_*, wake_out_max | wake | extracted | schematic + wire loads |
 | overrange_sign, overrange_recovery | overrange | extracted | schematic + wire loads |
 | step_overshoot, step_against, step_settle | step | extracted | schematic + wire loads |
 | supply_ripple_stretch | ripple | extracted | schematic + wire loads |
 | model_agreement, model_fs_agreement | model (command) | extracted, characterised and run | schematic + wire loads |
 | thd_current, thd_voltage | thd (command) | model characterised from extracted | model characterised from schematic |
 | thd_static_current, thd_static_voltage, thd_tie | thd (command) | extracted | schematic + wire loads |
-| core_nonlinearity | core (block) | extracted, in signoff/rhowatt.toml and in signoff/rw_core.toml | - |
+| core_nonlinearity, s3_step_i6 | core (block) | extracted, in signoff/rhowatt.toml and in signoff/rw_core.toml | - |
 | ratio_low | mirror_low (block) | extracted in signoff/rw_mirror.toml | - |
 
 ## Commands
@@ -86,7 +86,7 @@ transistors with the wire loads of benches/wires.sp.
 block benches (benches/blocks/) at the three corners outside sign-off; `python3 scripts/crossings.py`
 runs them at the corners and the five crossings and prints doc/crossings.md's tables; `make test` runs the
 tests of the project's scripts (grid fit, THD by FFT, drift, model fits, records, loop margins, overrange,
-step and peaking measures, wire loads, budget, plots, kit rules) on known-answer cases in tests/cases/.
+step and peaking measures, wire loads, error and dynamics budgets, plots, kit rules) on known-answer cases in tests/cases/.
 
 ## Tools the project needs
 

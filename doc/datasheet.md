@@ -13,8 +13,9 @@ the gain is a ratio of like resistors and follows no absolute value.
 - Four quadrants: the sign of out - vref follows the sign of the current, charge or discharge.
 - Full scale: x = +-100 mV, y = +-200 mV, out = 0.6 V +-300.8 mV into 2 pF.
 - Nonlinearity 0.12 to 0.14 % FS over a 9x9 grid at +-80 % FS, on extracted core and mirror.
-- Bandwidth 807 kHz (current sense) and 415 kHz (voltage sense) at the slow, cold, 3.0 V corner.
-- 51.5 uA at typical, under 5 nA in power-down.
+- Bandwidth 869 kHz (current sense) and 412 kHz (voltage sense) at the slow, cold, 3.0 V corner, peaking
+  under 0.5 dB.
+- 63.8 uA at typical, under 10 nA in power-down.
 - Translinear core and output mirror drawn in common centroid, DRC and LVS clean.
 - A Verilog-A model (OpenVAF) whose parameters come from block simulations at the same corner.
 
@@ -99,14 +100,14 @@ The residual from the best-fit surface k*x*y + a*x + b*y + c stays within 0.13 %
 
 ![Residual from the best-fit surface](plot-residual.png)
 
-The response from x with y at +80 % FS peaks by about 5 dB near 800 kHz before it falls, and the
-response from y is the slower of the two.
+The responses from x and from y are flat within 0.5 dB up to their -3 dB points near 1 MHz (x) and
+500 kHz (y) at typ.
 
 ![Frequency response from each input](plot-ac.png)
 
-At start-up the output is released before the loops settle. It swings to 2.0 V during the supply ramp and
-to 3.06 V for about 0.3 us after the pd release, before it settles within 1 % FS of its final value. A
-stage that samples out must ignore it for the start-up time of section 4.
+At start-up the TIA follows vref until I0 has settled, and out then moves from vref to its final value
+without overshoot, within 1 % FS about 15 us after the supply ramp and 12 us after the pd release at typ. A stage that samples out must ignore it
+for the start-up time of section 4.
 
 ![Start-up from the supply ramp and from power-down](plot-wake.png)
 
@@ -288,12 +289,12 @@ about 0.18 pF) closes the loop from N to out. In power-down MSO pulls out to vss
 stage off.
 
 After the pd release and during the supply ramp the I0 generator's start-up overshoots for a few
-microseconds, and the currents at N do not balance. The TIA therefore holds its output low until the bias
-has settled. While rw_i0gen's live port is low (its start-up detector is still injecting), MR2 charges the
-hold capacitor CT (40u square MIM) to vdd. MK1 and MK2 (0.45u/150u in series) empty it once I0 flows, in
-about 8 us at typ. While the hold is high, MPU lifts the second stage's gate, so the driver keeps out near
-vss, and MAS shorts the first stage's mirror, so that the overshoot cannot pull that gate down. The hold
-then lets go gradually and the loop brings out up from below, so out stays under vref + 1.5 FS (row
+microseconds, and the currents at N do not balance. The TIA therefore runs as a follower of vref until the
+bias has settled. While rw_i0gen's live port is low (its start-up detector is still injecting), MR2
+charges the hold capacitor CT (40u square MIM) to vdd, and MK1 and MK2 (0.45u/150u in series) empty it
+once I0 flows, in about 8 us at typ. While the hold is high, MSW joins n to out, so that Rf is shorted,
+the amplifier takes the imbalance at N and N waits at vref. As the hold falls MSW opens gradually, and out
+leaves vref for its value under the loop without overshoot, so out stays under vref + 1.5 FS (row
 wake_out_max). The table gives the figures with 0.5 pF on n.
 
 | figure (rw_tia.sp) | typ | slow_cold | fast_hot |
@@ -428,6 +429,35 @@ terms allow. The table gives each path's chain at slow_cold, its least currents.
 
 The core's y output is slowest at its least currents, where I4 = 0.13 I0 charges the drains of 40 units.
 
+### 8.5 Dynamics of the subtraction
+
+N sums currents whose large signal terms cancel, so the terms must also arrive together. At y = +FS the
+x signal reaches N as I4 = 1.8 i1 less I6 = i1 through the mirror; at x = -FS the y signal reaches N as
+I4 = 1.8 i2 less I2' = i2. benches/blocks/rw_lags.sp runs the core and the mirror with ideal input
+currents at 25 operating points (I1 and I2 at 0.2, 0.36, 1, 1.64 and 1.8 I0) and writes the responses of
+I4 and of the mirror's output from each input. doc/dynamics.py reads each term's lag from its phase at
+10 kHz, adds the GM outputs' and the TIA's lags of section 7, and predicts the peaking and the steps of
+the step bench from the lags at the least current of each step. The table gives its reading of the
+lag deck on commit 5721f35 (`python3 doc/dynamics.py typ=RUN slow_cold=RUN fast_hot=RUN`).
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| x path at y = +FS, I1 = 0.36 I0: I4's lag / the mirror term's lag (ns) | 166 / 306 | 194 / 357 | 140 / 258 |
+| mirror term's lag for 10 % FS of overshoot on that step (ns) | 347 | 389 | 320 |
+| predicted x-step overshoot at y = +FS (% FS) | 5.0 | 6.3 | 2.3 |
+| y path at x = -FS, I2 = 0.36 I0: I4's lag (ns) | 702 | 889 | 535 |
+| predicted y-step excursion against the step, I2' without a lag / with g2's lag (% FS) | 87 / 0 | 91 / 0 | 80 / 0 |
+| largest dI6/dI2 through s3, behind GM_V's lag | 0.10 | 0.09 | 0.11 |
+
+The y path's lag sits at g2 and i2, which I2 charges, not at the core's outputs: a bias current of 1 or
+2 I0 through MC4 and MC6 moved it by 18 and 22 % (design notes). CL in GM_V gives I2' a lag that follows
+I2' in the same way (section 7.2), and the step bench reads 1.4 / 3.4 / 1.5 % FS against the step at
+typ / slow_cold / fast_hot, against 23.6 % FS without CL. In the small signal the x path meets its
+budget, and the ac bench reads at most 0.43 dB of peaking. The x step at y = +FS still overshoots by
+about 35 % FS (section 4), because on a full-scale step I4 rises by 2.3 I0 within 0.25 us and the
+mirror's loop, whose dominant pole is at in, follows about 50 ns later. The small-signal lags do not
+hold on that step, which is why the step rows are judged on the channel's own transient.
+
 ## 9. Layout
 
 The core and the mirror are drawn by KLayout Python scripts that place the kit's PCells one at a time
@@ -443,8 +473,9 @@ The shift and cascode devices sit above the arrays, each in its own well.
 
 ![rw_core layout](layout-rw_core.png)
 
-The mirror places MA and MB as ABBA with dummies inside a substrate guard ring, with the cascodes, the
-follower and the copies above.
+The mirror (178.6 um by 63.5 um) places MA and MB as dummy A B B A dummy inside a substrate guard ring,
+with the cascodes, the follower MF, its capacitor MC, the keep-alive sources and the row of ten vbn
+units of MSB beside them, each PMOS in a well of its own.
 
 ![rw_mirror layout](layout-rw_mirror.png)
 
@@ -618,12 +649,18 @@ at 10 kHz is a make target outside CI (`make thd-transient`).
 signoff/pending lists every figure not met yet with its best figure, the run that made it and its
 recorded attempts (doc/design-notes.md). The table summarises them.
 
-| item | figure | limit | state |
+| item | figure (typ / slow_cold / fast_hot) | limit | state |
 |---|---|---|---|
-| overrange, opposite sign | 17.7 / 0 / 10.7 % FS | <= 5 | unmet; the worst event is at typ the x step from +FS to -FS (the mirror lags) and at fast_hot the y step from +2FS to -2FS (I6 dips with s3); a mirror whose gate drive has a bias of its own, and an s3 loop that holds I6 on a y step, are the next design |
-| THD of the transistors at 10 kHz, sine on y, x at -FS | 1.24 / 1.49 / 1.02 % | 1 % (the specification sets it on the model) | unmet, section 10.4 |
+| step overshoot | 35.2 / 29.6 / 35.0 % FS | <= 10 | unmet; the x step at y = +FS, where the mirror's loop follows I4 about 50 ns late (section 8.5) |
+| step settling | 3.44 / 4.15 / 2.82 us | <= 3 | unmet at typ and slow_cold; the same x steps |
+| overrange, opposite sign | 7.33 / 6.10 / 0 % FS | <= 5 | unmet; same-sign returns of x, where the mirror wakes from I6 = 0 |
+| overrange recovery | 4.17 / 5.02 / 3.25 us | <= 5 | unmet at slow_cold by 0.02 us |
+| I6 on a 2 I0 step of I2 (s3_step_i6) | 0.204 / 0.183 / 0.226 I0 | <= 0.03 | unmet; the charge of i2 and g2 while M2 turns on (section 7.3) |
+| supply ripple, stretch | 8.79 % FS at typ | <= 0.5 | unmet, gates nothing |
+| THD of the transistors at 10 kHz, sine on y, x at -FS | 0.70 / 0.81 / 0.59 % before CS and the follower-driven mirror | 0.6 % design target | not rerun on the final tree |
+| mirror pair in strong inversion | gm/Id 18.8 / 21.1 / 15.1 /V at I0 | strong inversion | moderate inversion, as the headroom rows allow (section 7.4) |
+| mirror gate step (plan budget) | 0.30 / 0.34 / 0.26 us up, 0.47 / 0.55 / 0.40 us down | about 0.2 us | unmet |
 | planted fault that moves a model figure | | | the M4 fault stops the model's characterisation (section 11.4) |
-| supply ripple, stretch | 13.2 / 16.3 / 7.6 % FS | <= 0.5 | unmet; the mirror's slow gate drive carries most of it |
 | GM pole (plan budget) | 0.53 to 0.55 MHz | >= 2 MHz | out of reach in this topology without losing the FVF margin and the matching area |
 | GM shunt's lower drain (plan budget) | up to 0.441 V | 0.3 to 0.4 V | a cascode on a bias line of its own meets it, not taken yet |
 | I0 generator's supply (plan budget) | 16.4 uA | 8 uA | met only at a cost to the feedthrough budget, not taken |

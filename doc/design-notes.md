@@ -269,6 +269,17 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   charged by a share of I6, slews on a full-scale step and its small-signal lag does not hold. The budget
   bounds the driven mirror's lag, and the step bench judges the large signal.
 
+- **The hold's release overshot with the follower-driven mirror.** With the TIA's start-up hold lifting d1
+  and shorting the first stage's mirror, out sat near vss during the hold while N sat at 0.1 V, pulled
+  down through Rf. When the hold let go, the amplifier saw N far below vref and drove out up at its slew
+  rate until N had charged back to vref through Rf, so out spiked to 1.58 / 1.71 / 1.31 V at typ /
+  slow_cold / fast_hot (wake bench, `signoff sim` on d58db8e) for about 0.3 us. Fix: MPU, MAS and their
+  inverter gave way to MSW (2u/0.5u), which joins n to out while the hold is high, so the amplifier
+  follows vref, takes the start-up imbalance at N and keeps N at vref; as the hold falls, out leaves vref
+  for its value under the loop. wake_out_max then read 0.792 / 0.824 / 0.792 V, equal to the final
+  value, and the start-up rows 14.9 / 16.1 / 14.7 us (supply ramp) and 12.1 / 13.3 / 12.4 us (pd release)
+  instead of about 19 and 18 us.
+
 ### The subtraction mirror's gate drive
 
 These notes cover the rw_mirror rework that gives the pair's gate a drive with a bias of its own. Each
