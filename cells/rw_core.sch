@@ -120,10 +120,6 @@ C {sg13g2_pr/cap_cmim.sym} 300 760 0 0 {name=CC model=cap_cmim w=25u l=25u m=1 s
 C {lab_pin.sym} 300 730 0 0 {name=l73 lab=i3}
 C {lab_pin.sym} 300 790 0 0 {name=l74 lab=cz}
 T {CC 25ux25u MIM on d3: dominant pole of the s3 loop} 340 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 760 0 0 {name=CS model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 730 0 0 {name=l204 lab=i2}
-C {lab_pin.sym} 700 790 0 0 {name=l205 lab=s3}
-T {CS 36.5ux36.5u MIM (2 pF) from i2 to s3: on a y step the charge that the I2 sink draws out of i2 comes from s3, as the op copy's change does, so s3 moves less (core bench, extracted, fast_hot: i6_step_dev_i0 0.46 to 0.23 I0); it slows g2 and i2 (bw_y 526 to 303 kHz), and GM_V's CL follows} 740 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 880 0 0 {name=RZ w=1e-6 l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 850 0 0 {name=l202 lab=cz}
 C {lab_pin.sym} 300 910 0 0 {name=l203 lab=vss}

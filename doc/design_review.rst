@@ -163,9 +163,9 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
      - On a 2 I0 step of I2, s3 moves before its loop answers and I6 dips; ripple keeps its own cause.
      - high
      - GM_V's op copy (2 I0 - I2) is pulled from s3 and s3 has six source units, so the shunt carries
-       2 I0 at every y. CS (2 pF from i2 to s3) draws from s3 the charge that i2 gives up while M2
-       turns on. The budget of 0.03 I0 is not met and stands on signoff/pending (project row
-       s3_step_i6).
+       2 I0 at every y. A capacitor from i2 to s3 halved the rest but took the model's THD over its
+       row, and was taken out (design notes). The budget of 0.03 I0 is not met and stands on
+       signoff/pending (project row s3_step_i6).
      - core bench (core.i6_step_dev_i0, 2 I0 steps at I1 = 0.2 and 1.8 I0); overrange rows; ripple
        stretch row.
      - s3_step_i6 0.204 / 0.183 / 0.226 I0 (limit 0.03; 0.893 / 0.785 / 1.044 before, schematic; core bench, ``signoff sim signoff/rhowatt.toml core`` on d58db8e); overrange_sign 7.33 / 6.10 / 0 % FS; ripple 8.79 % FS at typ

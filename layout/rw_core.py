@@ -13,7 +13,6 @@ PS_COUNT = 6                                     # 6 I0 into s3: shunt at 2 I0 w
 MN      = dict(w="1u", l="6u", ng="1")           # s3 shunt: long for VGS >= 0.8 V and low loop gain
 MQ      = dict(w="0.5u", l="0.5u", ng="1")       # pd clamps: least size
 CC      = dict(w="25u", l="25u")                 # dominant pole of the s3 loop, on d3
-CS      = dict(w="36.5u", l="36.5u")             # i2 to s3: the sink's charge out of i2 comes from s3
 RZ      = dict(w="1u", l="100u", b="0")          # zero of the s3 loop near 1 MHz
 
 # ---- floor plan ---------------------------------------------------------------------------------------
@@ -328,20 +327,6 @@ stack(rz_right + 0.28, RZ_Y + 0.5, 1, 5)
 rect("Metal5", rz_right + 0.08, CC_Y + um(CC["l"]), rz_right + 0.48, RZ_Y + 0.7)
 left_end = rz_right - um(RZ["l"]) - 0.28
 rect("Metal1", left_end - 0.13, RZ_Y + 0.5, left_end + 0.13, TIE_Y + 0.5)
-
-# CS over the s3 well: bottom plate on Metal5 to the s3 vertical, top plate on TopMetal1 up to the
-# i2 shift's gate tap
-CS_X, CS_Y = S3_X - 3.0 - um(CS["w"]), 10.0
-place("cmim", CS, CS_X, CS_Y, um(CS["w"]))
-plate_y = CS_Y + um(CS["l"]) / 2
-hwire("Metal5", CS_X + um(CS["w"]), S3_X, plate_y, width=2.0)
-stack(S3_X, plate_y, 3, 5)
-i2_x = max(points["i2"])
-assert CS_X + 1.0 < i2_x < CS_X + um(CS["w"]) - 1.0
-vwire("TopMetal1", i2_x, CS_Y + um(CS["l"]) - 1.0, UPPER_Y["i2"], width=2.0)
-square("Metal5", i2_x, UPPER_Y["i2"], 1.6)
-square("TopVia1", i2_x, UPPER_Y["i2"], 0.42)
-stack(i2_x, UPPER_Y["i2"], 3, 5)
 
 # bias lines that the core does not use keep their pins
 for k, net in enumerate(["vbpc", "vbn", "vbnc"]):

@@ -220,10 +220,9 @@ in series with RZ (rhigh, 150 k), a zero near 1 MHz.
 
 On a y step the shunt would have to swing by the step of I2, since I2 leaves s3 through M2, and s3 would
 move before its loop answers, taking g5 and I6 with it. GM_V's op copy (2 I0 - I2) is therefore pulled
-from s3 through the port s3, and six vbp units feed s3, so that the shunt carries 2 I0 at every y. CS, a
-2 pF MIM (36.5u square) from i2 to s3, supplies from s3 the charge that the I2 sink draws out of i2 while
-M2 turns on, so that s3 sees the copy's change and M2's at the same time. What is left of I6's move
-(row s3_step_i6) is given in the table.
+from s3 through the port s3, and six vbp units feed s3, so that the shunt carries 2 I0 at every y. What is
+left of I6's move (row s3_step_i6) is the charge that the I2 sink draws out of i2 and g2 while M2 turns
+on, which reaches s3 late; it is given in the table.
 
 A diode's VSD is its VSG, only 0.2 to 0.3 V at fast_hot, so the diodes M1, M2 and M5 cannot be
 cascoded. Each partner is cascoded instead, so that its VSD copies the diode's. A shift device MSj in
@@ -231,16 +230,16 @@ its own well sits under each diode and carries its current, and the sink pulls f
 partner's cascode, of the same size, has its gate on that drain. Loop, shift and cascode devices follow
 the same log law, so VSD3 = VSD1, VSD4 = VSD2 and VSD6 = VSD5 at every grid point, and the drain-voltage
 terms leave no residual through DIBL. The table gives the bare core's figures with ideal input currents.
-The first four rows come from the extracted core (`signoff run signoff/rw_core.toml` on commit 5aee702);
+The first four rows come from the extracted core (`signoff run signoff/rw_core.toml` on commit 07814bf);
 the rest are schematic runs of `scripts/run_block.sh benches/blocks/rw_core.sp CORNER` before the s3
 port was added.
 
 | figure (rw_core.sp) | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | residual of the best-fit surface (% of 0.64 I0) | 0.152 | 0.146 | 0.131 |
-| I6's largest move on a 2 I0 step of I2 (I0, row s3_step_i6 at most 0.03) | 0.204 | 0.183 | 0.226 |
-| s3 loop phase margin (deg) | 80.0 | 84.8 | 72.1 |
-| -3 dB from I1 / I2 at 0.36 I0 (kHz) | 1301 / 233 | 1074 / 185 | 1595 / 303 |
+| I6's largest move on a 2 I0 step of I2 (I0, row s3_step_i6 at most 0.03) | 0.510 | 0.504 | 0.460 |
+| s3 loop phase margin (deg) | 83.1 | 87.9 | 74.9 |
+| -3 dB from I2 at 0.36 I0 (kHz) | 446 | 387 | 526 |
 | k*I0 (ideal -1) | -1.0011 | -1.0003 | -1.0035 |
 | d3, least (V) | 1.018 | 1.023 | 1.054 |
 | ML + M1, two stacked VSGs (V) | 1.13 | 1.29 | 0.90 |
@@ -651,13 +650,10 @@ recorded attempts (doc/design-notes.md). The table summarises them.
 
 | item | figure (typ / slow_cold / fast_hot) | limit | state |
 |---|---|---|---|
-| step overshoot | 35.2 / 29.6 / 35.0 % FS | <= 10 | unmet; the x step at y = +FS, where the mirror's loop follows I4 about 50 ns late (section 8.5) |
-| step settling | 3.44 / 4.15 / 2.82 us | <= 3 | unmet at typ and slow_cold; the same x steps |
-| overrange, opposite sign | 7.33 / 6.10 / 0 % FS | <= 5 | unmet; same-sign returns of x, where the mirror wakes from I6 = 0 |
-| overrange recovery | 4.17 / 5.02 / 3.25 us | <= 5 | unmet at slow_cold by 0.02 us |
-| I6 on a 2 I0 step of I2 (s3_step_i6) | 0.204 / 0.183 / 0.226 I0 | <= 0.03 | unmet; the charge of i2 and g2 while M2 turns on (section 7.3) |
-| supply ripple, stretch | 8.79 % FS at typ | <= 0.5 | unmet, gates nothing |
-| THD of the transistors at 10 kHz, sine on y, x at -FS | 0.70 / 0.81 / 0.59 % before CS and the follower-driven mirror | 0.6 % design target | not rerun on the final tree |
+| step overshoot | 41.3 / 36.9 / 40.5 % FS | <= 10 | unmet; the x step at y = +FS, where the mirror's loop follows I4 about 50 ns late (section 8.5) |
+| I6 on a 2 I0 step of I2 (s3_step_i6) | 0.512 / 0.506 / 0.463 I0 | <= 0.03 | unmet; the charge of i2 and g2 while M2 turns on (section 7.3) |
+| supply ripple, stretch | see section 4 | <= 0.5 | unmet, gates nothing |
+| THD of the transistors at 10 kHz, sine on y, x at -FS | 0.70 / 0.81 / 0.59 % before CL and the follower-driven mirror | 0.6 % design target | not rerun on the final tree |
 | mirror pair in strong inversion | gm/Id 18.8 / 21.1 / 15.1 /V at I0 | strong inversion | moderate inversion, as the headroom rows allow (section 7.4) |
 | mirror gate step (plan budget) | 0.30 / 0.34 / 0.26 us up, 0.47 / 0.55 / 0.40 us down | about 0.2 us | unmet |
 | planted fault that moves a model figure | | | the M4 fault stops the model's characterisation (section 11.4) |

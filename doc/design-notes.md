@@ -280,6 +280,15 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   value, and the start-up rows 14.9 / 16.1 / 14.7 us (supply ramp) and 12.1 / 13.3 / 12.4 us (pd release)
   instead of about 19 and 18 us.
 
+- **CS took the model's THD over its row.** With CS (2 pF from i2 to s3) and CL at 2.8 pF the whole
+  sign-off run on 5721f35 read thd_voltage 1.03 to 1.63 % on the model (limit 1, worst at slow_cold),
+  because CS slows g2 and i2 and the core's y lag then moves by more over the sine than the I2' lag that
+  CL gives. The thd bench at slow_cold (`signoff sim signoff/rhowatt.toml thd --corner slow_cold`, the
+  tree of ed21acc with the changes named) read 1.47 % with CS and CL at 4 pF, 0.52 % without CS and CL at
+  2.8 pF, and 0.69 % without CS and CL at 1.4 pF. Fix: CS was taken out and CL kept at 2.8 pF. The cost is
+  the I6 move of s3_step_i6, back from about 0.2 to about 0.5 I0 (signoff/pending); the section on CS below
+  keeps its figures.
+
 ### The subtraction mirror's gate drive
 
 These notes cover the rw_mirror rework that gives the pair's gate a drive with a bias of its own. Each
