@@ -27,34 +27,34 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
      - I1 copies GM_I's isp-side shunt (I0 - i1); I2 and I2' copy one GM_V shunt (vsn side, I0 + i2).
      - grid prints k with its sign; project row gain_error at every corner (benches/fit.py, tested in
        tests/test_fit.py).
-     - k positive; gain_error -0.32 / -0.31 / -0.78 % (signoff run)
+     - k positive; gain_error -0.10 / -0.21 / 0.77 % (CI run of b087a8b)
    * - R2
      - IC0 = 0.03 at fast_hot leaves loop A's inversion error at 1.8% FS on the grid and 1.6% THD.
      - high
      - IC0 at most 0.003 at fast_hot: 40 units of w=30u l=0.5u per loop device; bare-core sweep first.
      - core bench with ideal input currents, project row core_nonlinearity (fast_hot) and the drawn
        core's own row in signoff/rw_core.toml; grid; thd rows (model phase).
-     - core.nl_pct 0.126 at fast_hot (row 0.9; signoff run); 0.148 / 0.143 / 0.126 extracted (signoff/rw_core.toml)
+     - core.nl_pct 0.152 / 0.146 / 0.131 extracted (row 0.9 at fast_hot; signoff sim core on 571d1d7)
    * - R3
      - L >= 2 um puts 3.3 pF on g1 and the poles at 50-370 kHz: both bandwidth rows fail.
      - high
      - L = 0.5 um, units in common centroid, cascoded partners; each path's pole chain budgeted.
      - ac bench (bandwidth rows) on the drawn core with wire loads; the core bench prints each node's
        pole.
-     - bw_i_khz 936 / 799 / 1056, bw_v_khz 457 / 411 / 505 (signoff run, extracted)
+     - bw_i_khz 1010 / 842 kHz and bw_v_khz 685 / 560 kHz at typ / slow_cold (signoff sim ac on 571d1d7, extracted); 1054 and 510 kHz at fast_hot (CI run of b087a8b)
    * - R4
      - At (+-FS, 0) offset and slope add (weights 156 and 125); the plan's RSS allocation hid 8.7% FS.
      - high
      - Five points budgeted exactly with every term; the row's own statistic sampled
        (doc/budget.py); shunt line, larger units and 40-unit loop devices (P3).
      - zero bench, locked row feedthrough_sigma and project row feedthrough_sigma_cold (30 samples).
-     - feedthrough_sigma 6.37 at typ, feedthrough_sigma_cold 7.12 (limit 8; signoff run); budget 5.44 / 5.81
+     - feedthrough_sigma 6.36 at typ, feedthrough_sigma_cold 7.11 (limit 8) (CI run of b087a8b); 6.26 at slow_cold with the keep-alive mirror (signoff sim zero, 040780c merged); budget 5.44 / 5.81
    * - R5
      - The GM shunt's drain is X (0.85-1.5 V) while I2' sinks from N (0.6 V): several % FS of offset.
      - high
      - The shunt and every copy are cascoded on vbnc, lower drains at one level (0.32 V by Rc).
      - GM block bench (copy error, shunt lower drain) at the corners and crossings; zero and grid rows.
-     - shunt lower drain 0.31-0.44 V (rw_gm.sp), over the window at typ and fast_hot (signoff/pending); feedthrough_nominal -0.35 / -0.19 / -1.02 % FS
+     - shunt lower drain 0.31-0.44 V (rw_gm.sp on 36a20ab), over the window at typ and fast_hot (signoff/pending); feedthrough_nominal -0.36 / -0.20 / -1.08 % FS (CI run of b087a8b)
    * - R6
      - d3 is one NMOS VGS (0.55 V at fast_hot): the I3 sink leaves saturation and I3 follows y.
      - medium
@@ -66,20 +66,20 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
      - high
      - Start-up armed only by pdb, clamped in pd, off once I0 flows.
      - wake bench: startup_residual, pd rows, startup rows.
-     - startup_residual 4e-7 / 1e-8 / 5e-5 % of I0; pd_us 5.7 / 5.5 / 6.8; vdd_us 11.9 / 13.8 / 12.5 (signoff run)
+     - startup_residual 4e-7 / 1e-8 / 5e-5 % of I0; pd_us 12.1 / 13.3 / 12.4; vdd_us 14.9 / 16.1 / 14.7 (signoff sim wake on ed21acc)
    * - R8
      - The systematic lines add to 1.4% against a 1% target, and THD/NL reaches 1.48.
      - medium
      - Each term budgeted twice, on the grid (1.5% FS) and on THD (0.8%), added linearly.
      - datasheet section 8.3; grid row; thd rows and the static-THD deck (model phase).
-     - grid side: grid.nl_pct 0.123 / 0.137 / 0.120 (signoff run); THD side not measured yet (signoff/pending).
+     - grid side: grid.nl_pct 0.124 / 0.138 / 0.117 (CI run of b087a8b); THD side: thd_voltage 0.52 % at slow_cold on the model (signoff sim thd on 571d1d7)
    * - R9
      - The locked rows leave a nominal 5% FS feedthrough, a -10% gain and the model at +-FS unbounded.
      - medium
      - Project rows feedthrough_nominal (+-2% FS) and gain_error (+-5%) at every corner; model
        agreement along +-FS and a static-THD deck.
      - those rows in signoff/rhowatt.toml; the model rows wait for the model (signoff/pending).
-     - feedthrough_nominal -0.35 / -0.19 / -1.02 % FS, gain_error -0.32 / -0.31 / -0.78 % (signoff run)
+     - feedthrough_nominal -0.36 / -0.20 / -1.08 % FS, gain_error -0.10 / -0.21 / 0.77 % (CI run of b087a8b)
    * - R10
      - The planned model-moving fault (shorter loop devices) lowers IC, so THD may not move.
      - medium
@@ -99,13 +99,13 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
      - The wake bench runs at x = +80 mV, y = +160 mV from every node at 0 V (uic); the final value is
        its own operating point, held by the project row wake_final_value.
      - wake bench; the start-up devices removed from a copy read 1e6 us on both start-up rows.
-     - wake_final_value -0.46 / -0.32 / -1.32 % FS; vdd_us 11.9 / 13.8 / 12.5 (signoff run)
+     - wake_final_value -0.34 / -0.28 / -0.34 % FS; vdd_us 14.9 / 16.1 / 14.7 (signoff sim wake on ed21acc)
    * - S2
      - No row checks power-down: a stuck pd buffer or a branch left on passes every row.
      - high
      - Project rows pd_supply_current (0.5 uA) and pd_output (10 mV) at every corner.
      - wake bench holds pd high from 200 to 300 us.
-     - pd current 0.0016 / 0.0007 / 0.0050 uA; pd out 0.0004 / 0.0001 / 0.0013 mV (signoff run)
+     - pd current 0.0021 / 0.0016 / 0.0056 uA; pd out 0.0002 / 0.0001 / 0.0014 mV (signoff sim wake on ed21acc)
    * - S3
      - The channel's grid and ac rows could go on simulating the schematic core and mirror.
      - high
@@ -134,13 +134,13 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
      - high
      - doc/budget.py samples the row's statistic; target 6.3% FS at slow_cold.
      - feedthrough_sigma and feedthrough_sigma_cold.
-     - feedthrough_sigma 6.37 at typ, feedthrough_sigma_cold 7.12 (limit 8; signoff run); budget 5.44 / 5.81
+     - feedthrough_sigma 6.36 at typ, feedthrough_sigma_cold 7.11 (limit 8) (CI run of b087a8b); 6.26 at slow_cold with the keep-alive mirror (signoff sim zero, 040780c merged); budget 5.44 / 5.81
    * - P4
      - Phase margins folded into 0-360 deg print -13 deg as 347 deg and pass.
      - high
      - Unwrapped phase, unfolded margin, a loop with non-positive low-frequency gain fails.
      - tests/test_loops.py (+20 and -20 deg decks); the fault tia_no_cc fails stability_tia.
-     - +20 / -20 deg decks read within 1 deg; without CC the TIA reads -24.4 deg at typ and the fault is caught (signoff run)
+     - +20 / -20 deg decks read within 1 deg; without CC the TIA reads -24.4 deg at typ and the fault is caught (CI run of b087a8b); the fault check passed again in the sign-off run of 5721f35
    * - P5
      - The wire-load estimate was checked on one total, ideal, and without the floating wells.
      - medium
@@ -158,7 +158,10 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
        The model's output lags and THD on transistors are the next phase's.
      - lag deck benches/blocks/rw_lags.sp with doc/dynamics.py; step bench (y steps at x = -FS); ac
        bench (ac_peaking from y); transistor THD at 10 kHz (make thd-transient).
-     - step_against 1.40 / 3.43 / 1.53 % FS (23.6 / 21.3 / 24.9 before CL; step bench, ``signoff sim signoff/rhowatt.toml step`` on d58db8e); ac peaking from y at most 0.43 dB; transistor THD at 10 kHz not rerun on this tree (0.70 / 0.81 / 0.59 % before CS and CL at 2.8 pF)
+     - step_against 0.016 / 0.024 / 0.016 % FS (23.6 / 21.3 / 24.9 before CL); ac_peaking 0.63 /
+       0.65 dB at typ / slow_cold (``signoff sim signoff/rhowatt.toml step or ac`` on 571d1d7);
+       transistor THD at 10 kHz not rerun on this tree (0.70 / 0.81 / 0.59 % before CL and the
+       follower-driven mirror)
    * - D2
      - On a 2 I0 step of I2, s3 moves before its loop answers and I6 dips; ripple keeps its own cause.
      - high
@@ -168,7 +171,9 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
        signoff/pending (project row s3_step_i6).
      - core bench (core.i6_step_dev_i0, 2 I0 steps at I1 = 0.2 and 1.8 I0); overrange rows; ripple
        stretch row.
-     - s3_step_i6 0.204 / 0.183 / 0.226 I0 (limit 0.03; 0.893 / 0.785 / 1.044 before, schematic; core bench, ``signoff sim signoff/rhowatt.toml core`` on d58db8e); overrange_sign 7.33 / 6.10 / 0 % FS; ripple 8.79 % FS at typ
+     - s3_step_i6 0.512 / 0.506 / 0.463 I0 (limit 0.03; 0.893 / 0.785 / 1.044 before, schematic;
+       ``signoff sim signoff/rhowatt.toml core`` on 571d1d7); overrange_sign 4.21 / 2.92 / 0 % FS
+       (``signoff sim signoff/rhowatt.toml overrange`` on 571d1d7)
    * - D3
      - The mirror's drive loop read at one current only.
      - high
@@ -184,7 +189,10 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
        the excursion against the step (step_against).
      - ac bench (ac_peaking, tests/test_peaking.py); step bench (step_overshoot, step_against,
        step_settle, tests/test_step.py).
-     - ac_peaking 0.41 / 0.43 / 0.05 dB; step_overshoot 35.2 / 29.6 / 35.0 % FS, step_against 1.40 / 3.43 / 1.53 % FS, step_settle 3.44 / 4.15 / 2.82 us (``signoff sim signoff/rhowatt.toml ac or step`` on d58db8e); tests/test_step.py and tests/test_peaking.py pass
+     - ac_peaking 0.63 / 0.65 dB at typ / slow_cold; step_overshoot 41.3 / 36.9 / 40.5 % FS,
+       step_against 0.016 / 0.024 / 0.016 % FS, step_settle 2.34 / 2.79 / 1.96 us (``signoff sim
+       signoff/rhowatt.toml ac or step`` on 571d1d7); tests/test_step.py and tests/test_peaking.py
+       pass
    * - D5
      - A passive mirror fast enough fails matching, and strong inversion at I0 does not fit the
        headroom rows.
@@ -194,3 +202,4 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
        signoff/pending with the analysis.
      - signoff/rw_mirror.toml rows; benches/blocks/rw_mirror_gmid.sp.
      - pair gm/Id 18.8 / 21.1 / 15.1 /V at I0 (rw_mirror_gmid.sp); ratio_low 0.024 % and headroom_low 108 mV worst (``signoff run signoff/rw_mirror.toml`` on 5314da9)
+

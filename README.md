@@ -16,6 +16,40 @@ estimated wire loads, and the THD rows on a Verilog-A model whose parameters com
 the same corner. The datasheet, doc/datasheet.md, gives the design, its figures per corner with the run
 that made each, its curves and layouts. What is not met yet stands on signoff/pending.
 
+## Results
+
+The table gives the rows a user reads first. Every figure comes from a `signoff sim
+signoff/rhowatt.toml BENCH --corner CORNER` run on the circuit of commit 571d1d7 (run A) or, where noted,
+on the tree of ed21acc (run B, which also held the core capacitor CS taken out in 571d1d7) or of
+d58db8e (run C, CS in and the TIA's earlier start-up hold). Every channel bench simulates rw_core and
+rw_mirror from their extraction and the other blocks as schematic transistors with estimated wire loads;
+the THD rows judge the Verilog-A model. The whole sign-off run of 571d1d7 did not finish inside CI's
+30 minutes: its loops bench at slow_cold fell back to transient operating points and ran for over 28 minutes, so no row here comes from it. Unmet rows stand on signoff/pending.
+
+| row | limit | typ | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| nonlinearity (% FS) | <= 2 | 0.130 | | | C |
+| bandwidth from x (kHz) | >= 200 | 1010 | 842 | 1174 (C) | A |
+| bandwidth from y (kHz) | >= 200 | 685 | 560 | 639 (C) | A |
+| ac peaking (dB) | <= 1 | 0.63 | 0.65 | 0.05 (C) | A |
+| THD, sine on y, x at +-FS, model (%) | <= 1 | | 0.52 | | A (thd bench) |
+| supply current (uA) | <= 80 at typ | 63.8 | | | C |
+| least phase margin, every loop (deg) | >= 45 | 51.2 | 52.0 | 50.6 | C |
+| start-up from pd / from the supply ramp (us) | <= 100 | 12.1 / 14.9 | 13.3 / 16.1 | 12.4 / 14.7 | B |
+| highest out through both wakes (V) | <= 1.05 | 0.792 | 0.824 | 0.792 | B |
+| step overshoot (% FS) | <= 10 | 41.3 | 36.9 | 40.5 | A, unmet |
+| step excursion against its direction (% FS) | <= 5 | 0.016 | 0.024 | 0.016 | A |
+| step settling to 1 % FS (us) | <= 3 | 2.34 | 2.79 | 1.96 | A |
+| overrange, opposite sign (% FS) | <= 5 | 4.21 | 2.92 | 0 | A |
+| overrange recovery (us) | <= 5 | 3.24 | 3.85 | 2.72 | A |
+| I6 on a 2 I0 step of I2, bare core (I0) | <= 0.03 | 0.512 | 0.506 | 0.463 | A, unmet |
+| model against transistors, 9x9 grid (% FS) | <= 0.5 | 0.041 | | | C |
+
+The locked feedthrough, drift and THD-current rows were met in the sign-off run of 5721f35 (CS in), which
+failed on thd_voltage (1.63 % at slow_cold); taking CS out brought thd_voltage to 0.52 % at slow_cold
+(run A's thd bench). doc/datasheet.md gives the per-corner characteristics of the earlier full run and
+the design.
+
 ## Block diagram
 
     isp,isn --[GM_I  rw_gm, R1 = 125 k]-- I1 = I0 - i1 ------------------------> core i1

@@ -55,7 +55,10 @@ current in the channel scales with it. K does not.
 
 Each figure below comes from the whole sign-off run `signoff run signoff/rhowatt.toml` in the CI run of
 commit b087a8b, which simulates the drawn core and mirror from their extraction and the other three
-blocks as schematic transistors with estimated wire loads (section 11.2). The model rows come from the
+blocks as schematic transistors with estimated wire loads (section 11.2). The rows added with the dynamics of
+the subtraction (ac_peaking, the step rows, s3_step_i6, wake_out_max) and the figures of the present
+design, with its follower-driven mirror, CL and the TIA's MSW, are in the README's results table from
+`signoff sim` runs on 571d1d7; the whole sign-off run of that commit did not finish inside CI's time. The model rows come from the
 model, as their source column says. A row is held at every corner unless its corners are named.
 
 | row | limit | typ | slow_cold | fast_hot | source |
@@ -437,23 +440,23 @@ currents at 25 operating points (I1 and I2 at 0.2, 0.36, 1, 1.64 and 1.8 I0) and
 I4 and of the mirror's output from each input. doc/dynamics.py reads each term's lag from its phase at
 10 kHz, adds the GM outputs' and the TIA's lags of section 7, and predicts the peaking and the steps of
 the step bench from the lags at the least current of each step. The table gives its reading of the
-lag deck on commit 5721f35 (`python3 doc/dynamics.py typ=RUN slow_cold=RUN fast_hot=RUN`).
+lag deck on commit 571d1d7 (`python3 doc/dynamics.py typ=RUN slow_cold=RUN fast_hot=RUN`).
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | x path at y = +FS, I1 = 0.36 I0: I4's lag / the mirror term's lag (ns) | 166 / 306 | 194 / 357 | 140 / 258 |
 | mirror term's lag for 10 % FS of overshoot on that step (ns) | 347 | 389 | 320 |
 | predicted x-step overshoot at y = +FS (% FS) | 5.0 | 6.3 | 2.3 |
-| y path at x = -FS, I2 = 0.36 I0: I4's lag (ns) | 702 | 889 | 535 |
-| predicted y-step excursion against the step, I2' without a lag / with g2's lag (% FS) | 87 / 0 | 91 / 0 | 80 / 0 |
-| largest dI6/dI2 through s3, behind GM_V's lag | 0.10 | 0.09 | 0.11 |
+| y path at x = -FS, I2 = 0.36 I0: I4's lag (ns) | 269 | 314 | 225 |
+| predicted y-step excursion against the step, I2' without a lag / with g2's lag (% FS) | 46 / 0 | 46 / 0 | 45 / 0 |
+| largest dI6/dI2 through s3, behind GM_V's lag | 0.23 | 0.22 | 0.23 |
 
 The y path's lag sits at g2 and i2, which I2 charges, not at the core's outputs: a bias current of 1 or
 2 I0 through MC4 and MC6 moved it by 18 and 22 % (design notes). CL in GM_V gives I2' a lag that follows
-I2' in the same way (section 7.2), and the step bench reads 1.4 / 3.4 / 1.5 % FS against the step at
-typ / slow_cold / fast_hot, against 23.6 % FS without CL. In the small signal the x path meets its
-budget, and the ac bench reads at most 0.43 dB of peaking. The x step at y = +FS still overshoots by
-about 35 % FS (section 4), because on a full-scale step I4 rises by 2.3 I0 within 0.25 us and the
+I2' in the same way (section 7.2), and the step bench reads at most 0.02 % FS against the step at every
+corner, against 23.6 % FS without CL. In the small signal the x path meets its budget, and the ac bench
+reads at most 0.65 dB of peaking. The x step at y = +FS still overshoots by
+about 40 % FS (section 4), because on a full-scale step I4 rises by 2.3 I0 within 0.25 us and the
 mirror's loop, whose dominant pole is at in, follows about 50 ns later. The small-signal lags do not
 hold on that step, which is why the step rows are judged on the channel's own transient.
 
@@ -641,7 +644,9 @@ stops (its I4 response never falls 3 dB in the sweep), so no model row reads it.
 Mismatch is sampled only in the channel (the zero bench's 30 samples), not in any block alone. The GMs,
 the I0 generator and the TIA are not drawn, so their wiring is the estimate of section 11.2. Noise is
 not simulated. The model's dynamic behaviour is not judged by any row, and the transistor channel's THD
-at 10 kHz is a make target outside CI (`make thd-transient`).
+at 10 kHz is a make target outside CI (`make thd-transient`). The curves of section 5 were drawn on commit dcba2b6, before the
+follower-driven mirror, CL at 2.8 pF and MSW, and were not redrawn on the present design; `make thd-transient`
+was not rerun on it either.
 
 ## 12. Open items
 
