@@ -289,6 +289,13 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   the I6 move of s3_step_i6, back from about 0.2 to about 0.5 I0 (signoff/pending); the section on CS below
   keeps its figures.
 
+- **The loops bench's operating points fell back at slow_cold.** In the sign-off run of 571d1d7 (.ci/run
+  on a clean clone) the loops bench at slow_cold took over 28 minutes: for the GM loops each operating
+  point failed dynamic gmin, true gmin and source stepping and fell back to a transient operating point.
+  The same bench ran in about 8 minutes on 5721f35 (the core's CS in, the TIA's earlier hold). Not yet
+  resolved: the suspects are MSW, which joins n to out through the hold node's level, and the core
+  without CS; the run went past CI's 30 minutes.
+
 ### The subtraction mirror's gate drive
 
 These notes cover the rw_mirror rework that gives the pair's gate a drive with a bias of its own. Each
