@@ -111,12 +111,29 @@ C {lab_pin.sym} 2080 220 0 0 {name=l53 lab=pd}
 C {lab_pin.sym} 2120 220 0 1 {name=l54 lab=vss}
 T {pd switch: driver gate d1 to vss, so MD is off and lbd does not fight MSO} 2150 195 0 0 0.18 0.18 {}
 T {Start-up hold} 2100 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 860 0 0 {name=MSW w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 830 0 1 {name=lh7a lab=n}
-C {lab_pin.sym} 2120 890 0 1 {name=lh7b lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 860 0 0 {name=MHP w=0.45u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 830 0 1 {name=lh7a lab=vdd}
+C {lab_pin.sym} 2120 890 0 1 {name=lh7b lab=hn}
 C {lab_pin.sym} 2080 860 0 0 {name=lh7c lab=hold}
-C {lab_pin.sym} 2120 860 0 1 {name=lh7d lab=vss}
-T {MSW 2u/0.5u: joins n to out while hold is high, so the amplifier follows ref with Rf shorted and takes the start-up imbalance at N; N waits at vref, and as hold falls out leaves vref for its value under the loop, without the overshoot that a release from vss gave (1.6 V at typ)} 2150 835 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2120 860 0 1 {name=lh7d lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 960 0 0 {name=MHN w=0.45u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 930 0 1 {name=lh8a lab=hn}
+C {lab_pin.sym} 2120 990 0 1 {name=lh8b lab=vss}
+C {lab_pin.sym} 2080 960 0 0 {name=lh8c lab=hold}
+C {lab_pin.sym} 2120 960 0 1 {name=lh8d lab=vss}
+T {MHP, MHN 0.45u/4u: inverter hold -> hn; long L limits the crowbar current while hold falls slowly; no static current} 2150 835 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1080 0 0 {name=MPU w=0.45u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1050 0 1 {name=lh9a lab=vdd}
+C {lab_pin.sym} 2120 1110 0 1 {name=lh9b lab=d1}
+C {lab_pin.sym} 2080 1080 0 0 {name=lh9c lab=hn}
+C {lab_pin.sym} 2120 1080 0 1 {name=lh9d lab=vdd}
+T {MPU 0.45u/4u: while hold is high it lifts d1 (about 20 uA) above its operating point from the moment the start-up begins, before the tail current flows, so MD holds out low while the bias starts; M2 conducting backwards stops d1 near 1.3 V} 2150 1055 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MAS w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 1 {name=lh10a lab=a}
+C {lab_pin.sym} 2120 1230 0 1 {name=lh10b lab=vss}
+C {lab_pin.sym} 2080 1200 0 0 {name=lh10c lab=hold}
+C {lab_pin.sym} 2120 1200 0 1 {name=lh10d lab=vss}
+T {MAS 1u/0.5u: shorts the first stage's mirror (a) while hold is high, so that MLB cannot pull d1 down even at the start-up's I0 overshoot (up to 7 I0); it lets go last, as hold falls through its threshold over about 2 us, and d1 comes down to its operating point under the loop} 2150 1175 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 380 0 0 {name=MR0 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 350 0 1 {name=lh2a lab=hold}
 C {lab_pin.sym} 2120 410 0 1 {name=lh2b lab=vss}
@@ -143,5 +160,5 @@ T {MK1, MK2 0.45u/150u in series, gates on pdb: about 0.4 uA that empties CT onc
 C {sg13g2_pr/cap_cmim.sym} 2400 620 0 0 {name=CT model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 590 0 0 {name=lh6a lab=hold}
 C {lab_pin.sym} 2400 650 0 0 {name=lh6b lab=vss}
-T {CT 40u x 40u MIM (about 2.4 pF): hold falls through MSW's threshold about 8 us after I0 flows, by when the bias has settled from its start-up overshoot (wake bench)} 2440 595 0 0 0.18 0.18 {}
+T {CT 40u x 40u MIM (about 2.4 pF): hold falls through the inverter's threshold about 8 us after I0 flows, by when the bias has settled from its start-up overshoot (wake bench)} 2440 595 0 0 0.18 0.18 {}
 

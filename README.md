@@ -19,12 +19,13 @@ that made each, its curves and layouts. What is not met yet stands on signoff/pe
 ## Results
 
 The table gives the rows a user reads first. Every figure comes from a `signoff sim
-signoff/rhowatt.toml BENCH --corner CORNER` run on the circuit of commit 571d1d7 (run A) or, where noted,
-on the tree of ed21acc (run B, which also held the core capacitor CS taken out in 571d1d7) or of
-d58db8e (run C, CS in and the TIA's earlier start-up hold). Every channel bench simulates rw_core and
+signoff/rhowatt.toml BENCH --corner CORNER` run on the circuit of 571d1d7 (run A; its TIA switch MSW, open outside the start-up, was taken out after,
+and the wake rows were run without it on the present circuit) or, where noted, of d58db8e (run C, with
+the core capacitor CS since taken out). Every channel bench simulates rw_core and
 rw_mirror from their extraction and the other blocks as schematic transistors with estimated wire loads;
 the THD rows judge the Verilog-A model. The whole sign-off run of 571d1d7 did not finish inside CI's
-30 minutes: its loops bench at slow_cold fell back to transient operating points and ran for over 28 minutes, so no row here comes from it. Unmet rows stand on signoff/pending.
+30 minutes, because MSW made its loops bench's operating points fall back to transient ones; MSW was
+then taken out, and the present commit has not had a whole sign-off run. Unmet rows stand on signoff/pending.
 
 | row | limit | typ | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
@@ -35,8 +36,8 @@ the THD rows judge the Verilog-A model. The whole sign-off run of 571d1d7 did no
 | THD, sine on y, x at +-FS, model (%) | <= 1 | | 0.52 | | A (thd bench) |
 | supply current (uA) | <= 80 at typ | 63.8 | | | C |
 | least phase margin, every loop (deg) | >= 45 | 51.2 | 52.0 | 50.6 | C |
-| start-up from pd / from the supply ramp (us) | <= 100 | 12.1 / 14.9 | 13.3 / 16.1 | 12.4 / 14.7 | B |
-| highest out through both wakes (V) | <= 1.05 | 0.792 | 0.824 | 0.792 | B |
+| start-up from pd / from the supply ramp (us) | <= 100 | 17.4 / 19.0 | 19.5 / 21.3 | 18.1 / 19.6 | A |
+| highest out through both wakes (V) | <= 1.05 | 1.58 | 1.71 | 1.31 | A, unmet |
 | step overshoot (% FS) | <= 10 | 41.3 | 36.9 | 40.5 | A, unmet |
 | step excursion against its direction (% FS) | <= 5 | 0.016 | 0.024 | 0.016 | A |
 | step settling to 1 % FS (us) | <= 3 | 2.34 | 2.79 | 1.96 | A |

@@ -57,7 +57,7 @@ Each figure below comes from the whole sign-off run `signoff run signoff/rhowatt
 commit b087a8b, which simulates the drawn core and mirror from their extraction and the other three
 blocks as schematic transistors with estimated wire loads (section 11.2). The rows added with the dynamics of
 the subtraction (ac_peaking, the step rows, s3_step_i6, wake_out_max) and the figures of the present
-design, with its follower-driven mirror, CL and the TIA's MSW, are in the README's results table from
+design, with its follower-driven mirror and CL, are in the README's results table from
 `signoff sim` runs on 571d1d7; the whole sign-off run of that commit did not finish inside CI's time. The model rows come from the
 model, as their source column says. A row is held at every corner unless its corners are named.
 
@@ -108,8 +108,9 @@ The responses from x and from y are flat within 0.5 dB up to their -3 dB points 
 
 ![Frequency response from each input](plot-ac.png)
 
-At start-up the TIA follows vref until I0 has settled, and out then moves from vref to its final value
-without overshoot, within 1 % FS about 15 us after the supply ramp and 12 us after the pd release at typ. A stage that samples out must ignore it
+At start-up the TIA holds out near vss until I0 has settled, about 18 us after the supply ramp or the
+pd release. When the hold lets go, out spikes for about 0.3 us (row wake_out_max, open in section 12)
+and then settles within 1 % FS of its final value. A stage that samples out must ignore it
 for the start-up time of section 4.
 
 ![Start-up from the supply ramp and from power-down](plot-wake.png)
@@ -291,12 +292,12 @@ about 0.18 pF) closes the loop from N to out. In power-down MSO pulls out to vss
 stage off.
 
 After the pd release and during the supply ramp the I0 generator's start-up overshoots for a few
-microseconds, and the currents at N do not balance. The TIA therefore runs as a follower of vref until the
-bias has settled. While rw_i0gen's live port is low (its start-up detector is still injecting), MR2
-charges the hold capacitor CT (40u square MIM) to vdd, and MK1 and MK2 (0.45u/150u in series) empty it
-once I0 flows, in about 8 us at typ. While the hold is high, MSW joins n to out, so that Rf is shorted,
-the amplifier takes the imbalance at N and N waits at vref. As the hold falls MSW opens gradually, and out
-leaves vref for its value under the loop without overshoot, so out stays under vref + 1.5 FS (row
+microseconds, and the currents at N do not balance. The TIA therefore holds its output low until the bias
+has settled. While rw_i0gen's live port is low (its start-up detector is still injecting), MR2 charges the
+hold capacitor CT (40u square MIM) to vdd, and MK1 and MK2 (0.45u/150u in series) empty it once I0 flows,
+in about 8 us at typ. While the hold is high, MPU lifts the second stage's gate, so the driver keeps out
+near vss, and MAS shorts the first stage's mirror, so that the overshoot cannot pull that gate down. When
+the hold lets go, out overshoots for about 0.3 us before it settles (row
 wake_out_max). The table gives the figures with 0.5 pF on n.
 
 | figure (rw_tia.sp) | typ | slow_cold | fast_hot |
@@ -645,7 +646,7 @@ Mismatch is sampled only in the channel (the zero bench's 30 samples), not in an
 the I0 generator and the TIA are not drawn, so their wiring is the estimate of section 11.2. Noise is
 not simulated. The model's dynamic behaviour is not judged by any row, and the transistor channel's THD
 at 10 kHz is a make target outside CI (`make thd-transient`). The curves of section 5 were drawn on commit dcba2b6, before the
-follower-driven mirror, CL at 2.8 pF and MSW, and were not redrawn on the present design; `make thd-transient`
+follower-driven mirror and CL at 2.8 pF, and were not redrawn on the present design; `make thd-transient`
 was not rerun on it either.
 
 ## 12. Open items
@@ -657,6 +658,7 @@ recorded attempts (doc/design-notes.md). The table summarises them.
 |---|---|---|---|
 | step overshoot | 41.3 / 36.9 / 40.5 % FS | <= 10 | unmet; the x step at y = +FS, where the mirror's loop follows I4 about 50 ns late (section 8.5) |
 | I6 on a 2 I0 step of I2 (s3_step_i6) | 0.512 / 0.506 / 0.463 I0 | <= 0.03 | unmet; the charge of i2 and g2 while M2 turns on (section 7.3) |
+| out through the wakes (wake_out_max) | 1.58 / 1.71 / 1.31 V | <= 1.05 | unmet; out spikes when the TIA's start-up hold lets go; a switch from n to out met it but stalled the loops bench's operating points |
 | supply ripple, stretch | see section 4 | <= 0.5 | unmet, gates nothing |
 | THD of the transistors at 10 kHz, sine on y, x at -FS | 0.70 / 0.81 / 0.59 % before CL and the follower-driven mirror | 0.6 % design target | not rerun on the final tree |
 | mirror pair in strong inversion | gm/Id 18.8 / 21.1 / 15.1 /V at I0 | strong inversion | moderate inversion, as the headroom rows allow (section 7.4) |

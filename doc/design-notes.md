@@ -278,7 +278,10 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
   follows vref, takes the start-up imbalance at N and keeps N at vref; as the hold falls, out leaves vref
   for its value under the loop. wake_out_max then read 0.792 / 0.824 / 0.792 V, equal to the final
   value, and the start-up rows 14.9 / 16.1 / 14.7 us (supply ramp) and 12.1 / 13.3 / 12.4 us (pd release)
-  instead of about 19 and 18 us.
+  instead of about 19 and 18 us. MSW was taken out again: with it the loops bench's operating points at slow_cold
+  failed every stepping method and fell back to transient operating points (next entry), and a nodeset
+  of the hold node at 0 V did not help; without it the same bench ran clean (signoff sim loops
+  --corner slow_cold on 87ccb81 with and without MSW). wake_out_max stands on signoff/pending.
 
 - **CS took the model's THD over its row.** With CS (2 pF from i2 to s3) and CL at 2.8 pF the whole
   sign-off run on 5721f35 read thd_voltage 1.03 to 1.63 % on the model (limit 1, worst at slow_cold),
@@ -292,9 +295,9 @@ Each design failure met while building rhowatt: what failed, its cause, its fix.
 - **The loops bench's operating points fell back at slow_cold.** In the sign-off run of 571d1d7 (.ci/run
   on a clean clone) the loops bench at slow_cold took over 28 minutes: for the GM loops each operating
   point failed dynamic gmin, true gmin and source stepping and fell back to a transient operating point.
-  The same bench ran in about 8 minutes on 5721f35 (the core's CS in, the TIA's earlier hold). Not yet
-  resolved: the suspects are MSW, which joins n to out through the hold node's level, and the core
-  without CS; the run went past CI's 30 minutes.
+  The same bench ran in about 8 minutes on 5721f35 (the core's CS in, the TIA's earlier hold). The run
+  went past CI's 30 minutes. The cause is MSW: without it the bench's operating points converge, and
+  MSW was taken out (entry above).
 
 ### The subtraction mirror's gate drive
 
