@@ -4,11 +4,11 @@ rhowatt design review record
 The plan of record was reviewed four times before and during the design: the first review of the plan
 (R1-R11), a reading of the start-up, power-down and extraction cases (S1-S3), the review of the
 second-phase plan (P1-P5) and the review of the fourth-phase plan on the dynamics of the subtraction
-(D1-D5). Each finding is kept here with its failing case, its severity, the fix or
-the reason for none, the test or run that covers it, and its latest figure. Each figure names the
-run that made it: "CI run of HASH" is ``signoff run signoff/rhowatt.toml`` (or the configuration
-named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, and block runs are
-``scripts/run_block.sh benches/blocks/CELL.sp CORNER`` on the commit named.
+(D1-D5). G1 was found later in the datasheet. Each finding is kept here with its failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and its latest figure. Each
+figure names the run that made it: "CI run of HASH" is ``signoff run signoff/rhowatt.toml`` (or the
+configuration named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, and block
+runs are ``scripts/run_block.sh benches/blocks/CELL.sp CORNER`` on the commit named.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -202,4 +202,9 @@ named) inside ``.ci/run`` on that commit, given as typ / slow_cold / fast_hot, a
        signoff/pending with the analysis.
      - signoff/rw_mirror.toml rows; benches/blocks/rw_mirror_gmid.sp.
      - pair gm/Id 18.8 / 21.1 / 15.1 /V at I0 (rw_mirror_gmid.sp); ratio_low 0.024 % and headroom_low 108 mV worst (``signoff run signoff/rw_mirror.toml`` on 5314da9)
-
+   * - G1
+     - K holds the I0 generator's OTA offset, which does not cancel; gain_error runs nominal devices.
+     - medium
+     - Datasheet sections 4 and 6.3 say so; the specification sets no gain accuracy.
+     - none; the grid bench is nominal.
+     - not run under mismatch

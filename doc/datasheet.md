@@ -6,7 +6,7 @@ the charger path of a battery power-management chip on IHP SG13G2 and uses the s
 the 3.3 V analog rail. Inside is a subthreshold MOS translinear multiplier with two overlapping PMOS
 loops. Every input carries the same bias I0 = vref/R0 = 1 uA, and I0 and the signal terms are subtracted
 at the output node, so that the output current is the product term alone. All resistors are rhigh, so
-the gain is a ratio of like resistors and follows no absolute value.
+the gain is a ratio of like resistors and follows no absolute resistance.
 
 ## 1. Features
 
@@ -55,31 +55,33 @@ current in the channel scales with it. K does not.
 
 Each figure below comes from the whole sign-off run `signoff run signoff/rhowatt.toml` in the CI run of
 commit b087a8b, which simulates the drawn core and mirror from their extraction and the other three
-blocks as schematic transistors with estimated wire loads (section 11.2). The rows added with the dynamics of
-the subtraction (ac_peaking, the step rows, s3_step_i6, wake_out_max) and the figures of the present
-design, with its follower-driven mirror and CL, are in the README's results table from
-`signoff sim` runs on 571d1d7; the whole sign-off run of that commit did not finish inside CI's time. The model rows come from the
-model, as their source column says. A row is held at every corner unless its corners are named.
+blocks as schematic transistors with estimated wire loads (section 11.2), unless its source column names
+run A or run C. Those rows come from the README's results table, whose runs have the follower-driven
+mirror and CL: run A is `signoff sim signoff/rhowatt.toml BENCH --corner CORNER` on 571d1d7 (its wake
+rows on the present circuit) and run C the same on d58db8e, which still had the core capacitor CS. The
+rows added with the dynamics of the subtraction (ac_peaking, the step rows, s3_step_i6, wake_out_max)
+are in that table only. The model rows come from the model, as their source column says. A row is
+held at every corner unless its corners are named.
 
 | row | limit | typ | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | nonlinearity, grid.nl_pct (% FS) | <= 2 | 0.124 | 0.138 | 0.117 | extracted core and mirror |
 | feedthrough sigma, zero.ft_pct, 30 samples (% FS) | <= 8 | 6.36 | 7.11 | not run | extracted; slow_cold is a project row |
 | feedthrough, nominal (% FS) | +-2 | -0.36 | -0.20 | -1.08 | extracted |
-| gain error against K (%) | +-5 | -0.10 | -0.21 | 0.77 | extracted |
+| gain error against K (%) | +-5 | -0.10 | -0.21 | 0.77 | extracted, nominal devices; under mismatch the gain error exceeds +-5 % (section 6.3) |
 | gain drift from 27 C at 0 / 85 C (%) | +-3 | -0.16 / 0.57 | -0.14 / 0.44 | -0.22 / 0.87 | extracted |
 | bandwidth from x, ac.bw_i_khz (kHz) | >= 200 | 945 | 807 | 1054 | extracted |
 | bandwidth from y, ac.bw_v_khz (kHz) | >= 200 | 460 | 415 | 510 | extracted |
-| supply current, idd.idd_ua (uA) | <= 80 at typ | 51.5 | |  | extracted |
+| supply current, idd.idd_ua (uA) | <= 80 at typ | 63.8 | | | extracted, run C |
 | phase margin, I0 loop (deg) | >= 45 | 86.9 | 86.0 | 88.0 | extracted |
 | phase margin, TIA loop (deg) | >= 45 | 75.2 | 83.9 | 62.5 | extracted |
 | phase margin, FVF loops (deg) | >= 45 | 69.2 | 68.6 | 70.8 | extracted |
-| phase margin, every loop (deg) | >= 45 | 69.2 | 68.6 | 62.5 | extracted |
-| start-up from pd release (us) | <= 100 | 5.7 | 6.0 | 6.9 | extracted |
-| start-up from a 10 us supply ramp (us) | <= 100 | 11.9 | 13.8 | 12.6 | extracted |
+| phase margin, every loop (deg) | >= 45 | 51.2 | 52.0 | 50.6 | extracted, run C; the mirror's loop |
+| start-up from pd release (us) | <= 100 | 17.4 | 19.5 | 18.1 | extracted, run A |
+| start-up from a 10 us supply ramp (us) | <= 100 | 19.0 | 21.3 | 19.6 | extracted, run A |
 | power-down supply current (nA) | <= 500 | 1.60 | 0.65 | 4.96 | extracted |
-| overrange, opposite sign (% FS) | <= 5 | 17.7 | 0.0 | 10.7 | extracted; unmet |
-| overrange, recovery to 1 % FS (us) | <= 5 | 4.13 | 4.97 | 3.32 | extracted |
+| overrange, opposite sign (% FS) | <= 5 | 4.21 | 2.92 | 0 | extracted, run A |
+| overrange, recovery to 1 % FS (us) | <= 5 | 3.24 | 3.85 | 2.72 | extracted, run A |
 | supply ripple, 50 mV at 1 MHz (% FS) | <= 0.5, stretch | 13.2 | 16.3 | 7.6 | extracted; unmet, gates nothing |
 | THD, sine on x, y at +-FS (%) | <= 1 | 0.432 | 0.520 | 0.360 | model |
 | THD, sine on y, x at +-FS (%) | <= 1 | 0.691 | 0.821 | 0.578 | model |
@@ -87,8 +89,7 @@ model, as their source column says. A row is held at every corner unless its cor
 | model against transistors, full-scale edges (% FS) | <= 0.5 | 0.072 | 0.063 | 0.139 | model and extracted |
 | model's gain against K (%) | +-5 | -0.08 | -0.20 | 0.82 | model |
 
-The overrange row is open (section 12). The model rows are given in section 10, with the THD of the
-transistor channel at 10 kHz, which exceeds 1 % with a sine on y and x at -FS.
+The model rows are given in section 10, with the THD of the transistor channel at 10 kHz.
 
 ## 5. Typical curves
 
@@ -149,9 +150,10 @@ The transimpedance stage holds N at vref and gives out = vref - Rf*Iout, so
 
     out - vref = Rf*i1*i2/I0 = (R0*Rf/(R1*R2*vref))*x*y = K*x*y,   K = 15.04 1/V.
 
-K is a ratio of four rhigh resistors and vref. The bias I0 cancels, so the output does not follow the
-absolute value of rhigh, and every error that leaves a term of I0 or of a single input at N shows up as
-offset or feedthrough, not as gain.
+K is a ratio of four rhigh resistors and vref, and of the I0 generator's OTA input offset, which adds
+to vref in I0 and does not cancel, so mismatch spreads the gain. The bias I0 cancels, so the output does
+not follow the absolute value of rhigh, and every error that leaves a term of I0 or of a single input at
+N shows up as offset or feedthrough, not as gain.
 
 ## 7. Blocks
 
@@ -551,10 +553,11 @@ of the sign-off run of section 4.
 
 The model's THD at 10 kHz is four to six times its static THD, because the core's pole from I2 moves
 with the current (651 kHz at 0.36 I0 to 4.9 MHz at 1.64 I0 at typ), so its phase at 10 kHz changes over
-each cycle while the I2' path to N has no such lag. The transistor channel shows the same effect more
-strongly. `make thd-transient` runs the transistor decks of the thd bench in a transient (one settling
-period and one recorded period, outside CI). The table gives its figures, from benches/thd_transient.py
-run on the run folders of `signoff sim signoff/rhowatt.toml thd --corner C` of commit b087a8b's circuit.
+each cycle while the I2' path to N has no such lag. The transistor channel of commit b087a8b showed the
+same effect more strongly. `make thd-transient` runs the transistor decks of the thd bench in a
+transient (one settling period and one recorded period, outside CI). The table gives its figures on
+commit b087a8b's circuit, from benches/thd_transient.py run on the run folders of
+`signoff sim signoff/rhowatt.toml thd --corner C` of that commit.
 
 | THD of the transistor channel at 10 kHz (%) | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -562,9 +565,8 @@ run on the run folders of `signoff sim signoff/rhowatt.toml thd --corner C` of c
 | sine on y, x at +FS / -FS | 0.061 / 1.238 | 0.061 / 1.487 | 0.075 / 1.019 |
 
 With x at -FS, I4 carries 1.8 times the y signal and must cancel against I2' at N, so the varying phase
-of that large term leaves about 1.0 to 1.5 % of harmonics. This is above the 1 % that the specification
-sets on the model, and the model reads about half of it, since its poles are first-order lags. It is
-open (section 12).
+of that large term left about 1.0 to 1.5 % of harmonics there. The present circuit has not been run
+(section 12).
 
 ### 10.5 Long PWM-ripple records
 
